@@ -1,0 +1,206 @@
+import threading
+from dataclasses import dataclass, field
+
+from kanfold import calibration, converter as cv, measure, table
+from kanfold.session import Session
+
+NOMINAL_STEP_PS = 1.15
+PROBE_LIMITS = (4, 56)
+DRAW_TOLERANCE_PS = 0.05
+SAVES = (
+    [f"v(fine{i})" for i in range(cv.FINE)]
+    + [f"v(coarse{j})" for j in range(cv.COARSE)]
+    + [f"v(xdut.fa{i})" for i in range(cv.FINE)]
+    + [f"v(xdut.fb{i})" for i in range(cv.FINE)]
+    + ["i(vdd)", "i(vrefp)", "i(vrefn)", "v(vpwr)", "v(vrefp)", "v(vrefn)"]
+)
+
+
+def amplifier_dt(data, timing, n, a, vdd):
+    bit, polarity = cv.fine_bit_of(a)
+    return polarity * cv.arbiter_dt(data, timing, n, bit, vdd)
+
+
+def probe_code(dt0):
+    sign = 1 if dt0 > 0 else 0
+    magnitude = round(abs(dt0) / NOMINAL_STEP_PS)
+    return sign, min(PROBE_LIMITS[1], max(PROBE_LIMITS[0], magnitude))
+
+
+def step_from_probe(dt0, dt1, probe):
+    # ps per code along the chosen sign: the probe must move dt towards zero
+    sign, magnitude = probe
+    code = calibration.signed(sign, magnitude)
+    step = (dt0 - dt1) / code
+    if not step > 0:
+        raise RuntimeError(f"trim probe {code:+d} moved dt from {dt0:.2f} to {dt1:.2f} ps: the bank does not trim")
+    return step
+
+
+@dataclass
+class Plan:
+    amplifiers: list
+    ramps: list = field(default_factory=list)
+
+
+@dataclass
+class Result:
+    dt0: dict = field(default_factory=dict)
+    dt1: dict = field(default_factory=dict)
+    probe: dict = field(default_factory=dict)
+    step: dict = field(default_factory=dict)
+    codes: dict = field(default_factory=dict)
+    ramps: dict = field(default_factory=dict)
+    cpu_seconds: float = 0.0
+    cycles: int = 0
+    draw_check: list = field(default_factory=list)
+
+
+class Worker(threading.Thread):
+    def __init__(self, index, plan, env, shared):
+        super().__init__(name=f"worker{index}")
+        self.index = index
+        self.plan = plan
+        self.env = env
+        self.shared = shared
+        self.error = None
+        self.ramp_data = []
+
+    def cycles(self):
+        cal = self.plan.amplifiers
+        cycles = [cv.Cycle(x=0.0, cal=1, tap=0), cv.Cycle(x=0.0, cal=1, tap=0)]
+        marks = {}
+        if cal:
+            marks["pass0"] = len(cycles)
+            cycles += [cv.Cycle(x=0.0, cal=1, tap=a) for a in cal]
+            marks["spacer0"] = len(cycles)
+            cycles.append(cv.Cycle(x=0.0, cal=1, tap=cal[0]))
+            marks["pass1"] = len(cycles)
+            cycles += [cv.Cycle(x=0.0, cal=1, tap=a) for a in cal]
+        marks["spacer1"] = len(cycles)
+        first = self.plan.ramps[0][1][0] if self.plan.ramps else 0.0
+        cycles.append(cv.Cycle(x=first))
+        for name, xs, period in self.plan.ramps:
+            marks[name] = len(cycles)
+            cycles += [cv.Cycle(x=x, period=period) for x in xs]
+        cycles.append(cv.Cycle(x=cycles[-1].x, period=cycles[-1].period))
+        return cycles, marks
+
+    def run(self):
+        try:
+            self.work()
+        except BaseException as error:
+            self.error = error
+            self.shared["abort"].set()
+            self.shared["barrier"].abort()
+
+    def work(self):
+        env, vdd = self.env, self.env["vdd"]
+        folder = env["dir"]
+        cycles, marks = self.cycles()
+        text, timing = cv.deck(cycles, vdd, env["header"], env["netlist"], f"kanfold converter, worker {self.index}")
+        deck_path = folder / f"worker{self.index}.sp"
+        deck_path.write_text(text)
+        data_path = folder / f"worker{self.index}.data"
+        session = Session(deck_path, folder / f"worker{self.index}.log")
+        session.command("set wr_singlescale")
+        session.command("save " + " ".join(SAVES))
+        stop = timing.stop()
+        result = self.shared["result"]
+
+        # warm-up: amplifier 0 tied to its taps at code 0 in every worker
+        data = cv.run_until(session, timing.rise(2) + cv.LOGIC_DELAY, stop, SAVES, data_path, False)
+        self.shared["draw"][self.index] = amplifier_dt(data, timing, 1, 0, vdd)
+
+        if self.plan.amplifiers:
+            data = cv.run_until(session, timing.rise(marks["spacer0"]) + cv.LOGIC_DELAY, stop, SAVES, data_path, True)
+            probes = {}
+            for offset, a in enumerate(self.plan.amplifiers):
+                dt0 = amplifier_dt(data, timing, marks["pass0"] + offset, a, vdd)
+                result.dt0[a] = dt0
+                probes[a] = probe_code(dt0)
+            result.probe.update(probes)
+            cv.set_trims(session, probes, vdd)
+
+            data = cv.run_until(session, timing.rise(marks["spacer1"]) + cv.LOGIC_DELAY, stop, SAVES, data_path, True)
+            for offset, a in enumerate(self.plan.amplifiers):
+                dt1 = amplifier_dt(data, timing, marks["pass1"] + offset, a, vdd)
+                result.dt1[a] = dt1
+                result.step[a] = step_from_probe(result.dt0[a], dt1, probes[a])
+                result.codes[a] = calibration.code_from_linear(result.dt0[a], result.step[a])
+
+        self.shared["barrier"].wait()
+        cv.set_trims(session, dict(result.codes), vdd)
+        data = cv.run_until(session, stop, stop, SAVES, data_path, True)
+        for name, xs, period in self.plan.ramps:
+            result.ramps[name] = (data, timing, marks[name], xs)
+        self.shared["cpu"][self.index] = session.close()
+        self.shared["cycles"][self.index] = len(cycles)
+
+
+def calibrate_and_convert(env, plans):
+    result = Result()
+    shared = {
+        "result": result,
+        "barrier": threading.Barrier(len(plans)),
+        "abort": threading.Event(),
+        "draw": {},
+        "cpu": {},
+        "cycles": {},
+    }
+    workers = [Worker(index, plan, env, shared) for index, plan in enumerate(plans)]
+    for worker in workers:
+        worker.start()
+    for worker in workers:
+        worker.join()
+    errors = [worker.error for worker in workers if worker.error is not None]
+    real = [error for error in errors if not isinstance(error, threading.BrokenBarrierError)]
+    if real or errors:
+        raise (real or errors)[0]
+    missing = [a for a in range(cv.AMPLIFIERS) if a not in result.codes]
+    if missing:
+        raise RuntimeError(f"no trim code for amplifiers {missing}")
+
+    # every worker expands the same netlist with the same seed, so each must see the same draw
+    draws = list(shared["draw"].values())
+    if len(draws) != len(plans) or max(draws) - min(draws) > DRAW_TOLERANCE_PS:
+        raise RuntimeError(f"workers disagree on amplifier 0 at code 0: {shared['draw']} ps")
+    result.draw_check = draws
+    result.cpu_seconds = sum(shared["cpu"].values())
+    result.cycles = sum(shared["cycles"].values())
+    return result
+
+
+def convert(ramp, vdd):
+    data, timing, start, xs = ramp
+    codes, words = [], []
+    for offset in range(len(xs)):
+        n = start + offset
+        try:
+            fine, coarse = cv.held_bits(data, timing, n, vdd)
+            words.append("".join(map(str, fine)) + " " + "".join(map(str, coarse)))
+            codes.append(table.decode(fine, coarse))
+        except ValueError as error:
+            words.append(f"unreadable: {error}")
+            codes.append(None)
+    return codes, words
+
+
+def bad_codes(codes, expected):
+    bad = 0
+    previous = None
+    for code, ideal in zip(codes, expected):
+        if code is None or abs(code - ideal) > 1 or (previous is not None and code < previous):
+            bad += 1
+        if code is not None:
+            previous = code
+    return bad
+
+
+def power_mw(ramp, vdd):
+    data, timing, start, xs = ramp
+    t0, t1 = timing.starts[start], timing.fall(start + len(xs) - 1)
+    total = 0.0
+    for source, node in (("vdd", "vpwr"), ("vrefp", "vrefp"), ("vrefn", "vrefn")):
+        total += measure.average_power_mw(data["time"], data[f"v({node})"], data[f"i({source})"], t0, t1)
+    return total

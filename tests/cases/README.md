@@ -1,0 +1,16 @@
+# Test cases
+
+The .data files were written by hand in the layout of ngspice-45 `wrdata` output. The .log files hold lines copied from ngspice-45 batch runs and put together by hand.
+
+| file | contents |
+|---|---|
+| edges.data | `wrdata` pairs of out and outb: out rises 1 to 2 ns, falls 3 to 3.5 ns and rises again 5 to 5.5 ns (0 to 1.8 V), outb is its complement |
+| supply.data | `wrdata` with `wr_singlescale` of a 1.8 V supply and its current, -1 mA with a -3 mA triangle peaking at 2 ns |
+| empty.data | an empty file |
+| short_row.data | a row with a missing column |
+| text_entry.data | a non-numeric entry |
+| nan_entry.data | a nan entry |
+| time_backwards.data | time steps back on the last row |
+| scale_mismatch.data | the two scale columns differ on one row |
+| figures.log | figures printed by meas (with their targ, trig, from and to), print and echo, among other ngspice lines |
+| failed.log | a failed meas followed by its echo with no number |
