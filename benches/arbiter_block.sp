@@ -122,6 +122,8 @@ vb pb_src 0 pwl(0 {vdd}
 
 .control
 save v(ina) v(inb) v(q) v(clk) i(vsup)
+* The step is capped at 1 ps because at 2 ps the solver stops at a clock
+* edge with a timestep too small.
 tran 1p 175.1n
 
 * schedule of the sources above
@@ -244,9 +246,9 @@ while k lt cycles
   let k = k + 1
 end
 
-* supply power over the whole cycles
+* supply power over whole cycles, most of which change q
 let charge = integ(i(vsup))
-let i = vecmin(index + 1e9*(time lt 1n))
+let i = vecmin(index + 1e9*(time lt 5n))
 let j = vecmin(index + 1e9*(time lt 1n + 4n*(cycles - 1)))
 let power = -supply*(charge[j] - charge[i])/(time[j] - time[i])
 

@@ -1,15 +1,18 @@
 sampler and ladder block bench
 
 .option reltol=1e-4
-.param vcm=1.1 fs=0.2 tper=4n tfirst=3n tedge=50p tlogic=200p kick=1
+.param vcm=1.1 fs=0.2 tper=4n tfirst=3n tedge=50p tlogic=200p tload=150p kick=1
 .param fall0={tfirst+tper/2} rise8={tfirst+8*tper}
 
 * supplies and references
+* The reference buffers are outside the IP, so the ladder ends are driven by ideal sources.
 vdd vdd 0 {vdd}
 vrefp vrefp 0 {vcm+fs}
 vrefn vrefn 0 {vcm-fs}
 
 * clock and mode pins
+* Calibration enters at a = 0 and then steps from a = 14 to 15 and from 30 to 31, as the
+* calibration logic does, with two cycles on each preceding tap pair.
 vclk clksource 0 pulse(0 {vdd} {tfirst} {tedge} {tedge} {tper/2-tedge} {tper})
 rclk clksource clk 50
 vcal calsource 0 pwl(0 0 {rise8+tlogic} 0 {rise8+tlogic+tedge} {vdd})
@@ -17,19 +20,21 @@ rcal calsource cal 50
 vsel0 sel0source 0 pwl(0 0 {rise8+tlogic} 0 {rise8+tlogic+tedge} {vdd}
 + {rise8+tper+tlogic} {vdd} {rise8+tper+tlogic+tedge} 0)
 vsel14 sel14source 0 pwl(0 0 {rise8+tper+tlogic} 0 {rise8+tper+tlogic+tedge} {vdd}
-+ {rise8+2*tper+tlogic} {vdd} {rise8+2*tper+tlogic+tedge} 0)
-vsel15 sel15source 0 pwl(0 0 {rise8+2*tper+tlogic} 0 {rise8+2*tper+tlogic+tedge} {vdd}
 + {rise8+3*tper+tlogic} {vdd} {rise8+3*tper+tlogic+tedge} 0)
-vsel30 sel30source 0 pwl(0 0 {rise8+3*tper+tlogic} 0 {rise8+3*tper+tlogic+tedge} {vdd}
+vsel15 sel15source 0 pwl(0 0 {rise8+3*tper+tlogic} 0 {rise8+3*tper+tlogic+tedge} {vdd}
 + {rise8+4*tper+tlogic} {vdd} {rise8+4*tper+tlogic+tedge} 0)
-vsel31 sel31source 0 pwl(0 0 {rise8+4*tper+tlogic} 0 {rise8+4*tper+tlogic+tedge} {vdd})
+vsel30 sel30source 0 pwl(0 0 {rise8+4*tper+tlogic} 0 {rise8+4*tper+tlogic+tedge} {vdd}
++ {rise8+6*tper+tlogic} {vdd} {rise8+6*tper+tlogic+tedge} 0)
+vsel31 sel31source 0 pwl(0 0 {rise8+6*tper+tlogic} 0 {rise8+6*tper+tlogic+tedge} {vdd})
 rsel0 sel0source sel0 50
 rsel14 sel14source sel14 50
 rsel15 sel15source sel15 50
 rsel30 sel30source sel30 50
 rsel31 sel31source sel31 50
 
-* input: a step at mid-track for the time constant, then mid, +fs, -fs and a full-scale step
+* input
+* A step in the first, long track phase gives the time constant. Then come two samples each
+* at mid-scale, +fs and -fs, a full-scale step, and mid-scale for calibration.
 vinp sourcep 0 pwl(0 {vcm} 0.5n {vcm} 0.55n {vcm-fs/2}
 + {fall0} {vcm-fs/2} {fall0+tedge} {vcm}
 + {fall0+2*tper} {vcm} {fall0+2*tper+tedge} {vcm+fs}
@@ -46,17 +51,28 @@ rinp sourcep vinp 50
 rinn sourcen vinn 50
 
 * blocks
-xsampler vinp vinn holdp holdn clk cal sel0 0 0 0 0 0 0 0 0 0 0 0 0 0 sel14 sel15 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sel30 sel31
-+ t1 t3 t5 t7 t9 t11 t13 t15 t17 t19 t21 t23 t25 t27 t29 t31 t33 t35 t37 t39 t41 t43 t45 t47 t49 t51 t53 t55 t57 t59 t61 t63 vdd 0 sampler
-xladder vrefp vrefn t1 t3 t5 t7 t9 t11 t13 t15 t17 t19 t21 t23 t25 t27 t29 t31 t33 t35 t37 t39 t41 t43 t45 t47 t49 t51 t53 t55 t57 t59 t61 t63 0 ladder
+* unselected amplifiers keep their tap_sel pins low
+xsampler vinp vinn holdp holdn clk cal
++ sel0 0 0 0 0 0 0 0 0 0 0 0 0 0 sel14 sel15
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 sel30 sel31
++ t1 t3 t5 t7 t9 t11 t13 t15 t17 t19 t21 t23 t25 t27 t29 t31
++ t33 t35 t37 t39 t41 t43 t45 t47 t49 t51 t53 t55 t57 t59 t61 t63
++ vdd 0 sampler
+xladder vrefp vrefn
++ t1 t3 t5 t7 t9 t11 t13 t15 t17 t19 t21 t23 t25 t27 t29 t31
++ t33 t35 t37 t39 t41 t43 t45 t47 t49 t51 t53 t55 t57 t59 t61 t63
++ 0 ladder
 
-* amplifier input devices: evaluate 0.15 ns after the clock rises, precharge 0.15 ns after it falls
-vdrain drain 0 pulse(0.6 {0.6+0.1*kick} {tfirst+150p} {tedge} {tedge} {tper/2-tedge} {tper})
-vsource source 0 pulse(0.6 {0.6-0.45*kick} {tfirst+150p} {tedge} {tedge} {tper/2-tedge} {tper})
+* amplifier input devices and their wire, 32 gates on each hold node and two on each odd tap
+* The devices evaluate from tload after each rising clock edge and precharge from tload after
+* each falling one. The copies made with m need no matching.
+vdrain drain 0 pulse(0.6 {0.6+0.1*kick} {tfirst+tload} {tedge} {tedge} {tper/2-tedge} {tper})
+vsource source 0 pulse(0.6 {0.6-0.45*kick} {tfirst+tload} {tedge} {tedge} {tper/2-tedge} {tper})
 xloadp drain holdp source 0 sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=32
 xloadn drain holdn source 0 sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=32
 cwirep holdp 0 30f
 cwiren holdn 0 30f
+
 xload1 drain t1 source 0 sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2
 cwire1 t1 0 10f
 xload3 drain t3 source 0 sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2
@@ -136,8 +152,9 @@ let tap_settle_mv = 0
 let sampler_power_uw = 0
 
 * conversion and calibration at 250 MS/s
+* Sample instants are the rising clock edges, tfirst + k*tper + tedge/2.
 save v(holdp) v(holdn) v(sourcep) v(sourcen) v(vdd) i(vdd) i(vrefp) v(t1) v(t3) v(t5) v(t7) v(t9) v(t11) v(t13) v(t15) v(t17) v(t19) v(t21) v(t23) v(t25) v(t27) v(t29) v(t31) v(t33) v(t35) v(t37) v(t39) v(t41) v(t43) v(t45) v(t47) v(t49) v(t51) v(t53) v(t55) v(t57) v(t59) v(t61) v(t63)
-tran 10p 55.3n
+tran 10p 63.3n
 let hold = v(holdp) - v(holdn)
 let input = v(sourcep) - v(sourcen)
 let supply = -v(vdd) * i(vdd)
@@ -217,9 +234,9 @@ end
 let held_cal = -10
 let taps_cal = -10
 let tap_other = -10
-meas tran held_cal find hold at=47.025n
-meas tran taps_cal find v(t31) at=47.025n
-meas tran tap_other find v(t33) at=47.025n
+meas tran held_cal find hold at=51.025n
+meas tran taps_cal find v(t31) at=51.025n
+meas tran tap_other find v(t33) at=51.025n
 if held_cal < -9 | taps_cal < -9 | tap_other < -9
   let failed = failed + 1
 end
@@ -230,9 +247,9 @@ end
 let held_cal = -10
 let taps_cal = -10
 let tap_other = -10
-meas tran held_cal find hold at=55.025n
-meas tran taps_cal find v(t63) at=55.025n
-meas tran tap_other find v(t1) at=55.025n
+meas tran held_cal find hold at=63.025n
+meas tran taps_cal find v(t63) at=63.025n
+meas tran tap_other find v(t1) at=63.025n
 if held_cal < -9 | taps_cal < -9 | tap_other < -9
   let failed = failed + 1
 end
@@ -262,11 +279,11 @@ alterparam tper=4n
 alterparam kick=0
 reset
 save v(holdp) v(holdn) v(sourcep) v(sourcen)
-tran 10p 29n
+tran 10p 28n
 let hold = v(holdp) - v(holdn)
 let input = v(sourcep) - v(sourcen)
 let injection_offset_mv = 0
-foreach instant 12.925n 20.925n 28.925n
+foreach instant 11.525n 19.525n 27.525n
   let held_now = -10
   let input_now = -10
   meas tran held_now find hold at=$instant

@@ -5,7 +5,7 @@ from kanfold import calibration, converter as cv, measure, table
 from kanfold.session import Session
 
 NOMINAL_STEP_PS = 1.15
-PROBE_LIMITS = (4, 56)
+PROBE_LIMITS = (8, 56)
 DRAW_TOLERANCE_PS = 0.05
 SAVES = (
     [f"v(fine{i})" for i in range(cv.FINE)]
@@ -41,6 +41,7 @@ def step_from_probe(dt0, dt1, probe):
 class Plan:
     amplifiers: list
     ramps: list = field(default_factory=list)
+    early: list = field(default_factory=list)
 
 
 @dataclass
@@ -70,6 +71,9 @@ class Worker(threading.Thread):
         cal = self.plan.amplifiers
         cycles = [cv.Cycle(x=0.0, cal=1, tap=0), cv.Cycle(x=0.0, cal=1, tap=0)]
         marks = {}
+        for name, xs, period in self.plan.early:
+            marks[name] = len(cycles)
+            cycles += [cv.Cycle(x=x, period=period) for x in xs]
         if cal:
             marks["pass0"] = len(cycles)
             cycles += [cv.Cycle(x=0.0, cal=1, tap=a) for a in cal]
@@ -109,30 +113,36 @@ class Worker(threading.Thread):
         result = self.shared["result"]
 
         # warm-up: amplifier 0 tied to its taps at code 0 in every worker
-        data = cv.run_until(session, timing.rise(2) + cv.LOGIC_DELAY, stop, SAVES, data_path, False)
+        data = cv.run_until(session, timing.fall(1) + cv.LOGIC_DELAY, stop, SAVES, data_path, False)
         self.shared["draw"][self.index] = amplifier_dt(data, timing, 1, 0, vdd)
 
+        # code 0 pass, then a probe near each amplifier's code with every amplifier probed at once,
+        # so that the probe pass sees nearly the loading of the final codes
         if self.plan.amplifiers:
-            data = cv.run_until(session, timing.rise(marks["spacer0"]) + cv.LOGIC_DELAY, stop, SAVES, data_path, True)
-            probes = {}
+            data = cv.run_until(session, timing.fall(marks["spacer0"] - 1) + cv.LOGIC_DELAY, stop, SAVES, data_path, True)
             for offset, a in enumerate(self.plan.amplifiers):
-                dt0 = amplifier_dt(data, timing, marks["pass0"] + offset, a, vdd)
-                result.dt0[a] = dt0
-                probes[a] = probe_code(dt0)
-            result.probe.update(probes)
-            cv.set_trims(session, probes, vdd)
+                result.dt0[a] = amplifier_dt(data, timing, marks["pass0"] + offset, a, vdd)
+        self.shared["barrier"].wait()
+        probes = {a: probe_code(dt0) for a, dt0 in result.dt0.items()}
+        result.probe.update(probes)
+        cv.set_trims(session, probes, vdd)
 
-            data = cv.run_until(session, timing.rise(marks["spacer1"]) + cv.LOGIC_DELAY, stop, SAVES, data_path, True)
+        if self.plan.amplifiers:
+            data = cv.run_until(session, timing.fall(marks["spacer1"] - 1) + cv.LOGIC_DELAY, stop, SAVES, data_path, True)
             for offset, a in enumerate(self.plan.amplifiers):
                 dt1 = amplifier_dt(data, timing, marks["pass1"] + offset, a, vdd)
                 result.dt1[a] = dt1
-                result.step[a] = step_from_probe(result.dt0[a], dt1, probes[a])
-                result.codes[a] = calibration.code_from_linear(result.dt0[a], result.step[a])
+                step = step_from_probe(result.dt0[a], dt1, probes[a])
+                result.step[a] = step
+
+                # the line through the probe, where the other amplifiers load the hold nodes as at the end
+                intercept = dt1 + calibration.signed(*probes[a]) * step
+                result.codes[a] = calibration.code_from_linear(intercept, step)
 
         self.shared["barrier"].wait()
-        cv.set_trims(session, dict(result.codes), vdd)
+        cv.set_trims(session, dict(result.codes), vdd, previous=probes)
         data = cv.run_until(session, stop, stop, SAVES, data_path, True)
-        for name, xs, period in self.plan.ramps:
+        for name, xs, period in self.plan.early + self.plan.ramps:
             result.ramps[name] = (data, timing, marks[name], xs)
         self.shared["cpu"][self.index] = session.close()
         self.shared["cycles"][self.index] = len(cycles)
@@ -204,3 +214,16 @@ def power_mw(ramp, vdd):
     for source, node in (("vdd", "vpwr"), ("vrefp", "vrefp"), ("vrefn", "vrefn")):
         total += measure.average_power_mw(data["time"], data[f"v({node})"], data[f"i({source})"], t0, t1)
     return total
+
+
+def fold_separation(ramp, vdd, clearance=4.0):
+    # smallest |time difference| at a fine arbiter whose nearest transition is at least
+    # `clearance` LSB from the input: how firmly the folded edges stay apart away from a transition
+    data, timing, start, xs = ramp
+    least = float("inf")
+    for offset, x in enumerate(xs):
+        for bit in range(cv.FINE):
+            nearest = min(abs(x - cv.transition(k)) for k in range(1, 64) if (k - 1) % cv.FINE == bit)
+            if nearest / cv.LSB >= clearance:
+                least = min(least, abs(cv.arbiter_dt(data, timing, start + offset, bit, vdd)))
+    return least

@@ -17,6 +17,8 @@ SOURCE_OHMS = 50
 LOGIC_OHMS = 500
 PIN_LOAD = 10e-15
 LOGIC_DELAY = 0.3e-9
+INPUT_LEAD = 0.1e-9
+DT_LEVEL = 0.3
 MAX_STEP = "100p"
 
 
@@ -105,11 +107,13 @@ def trim_pin(a, bit):
     return f"trim{TRIM_BITS * a + bit}"
 
 
-def deck(cycles, vdd, header, netlist, title):
+def deck(cycles, vdd, header, netlist, title, offsets=False):
     timing = Timing(cycles)
     n = len(cycles)
-    change = [0.0] + [timing.rise(i - 1) + timing.periods[i - 1] / 4 for i in range(1, n)]
-    logic = [0.0] + [timing.rise(i - 1) + LOGIC_DELAY for i in range(1, n)]
+    # The input steps just before the track phase and the calibration pins just after it starts,
+    # so that neither disturbs the taps or the pins while the amplifiers decide.
+    change = [0.0] + [timing.fall(i - 1) - INPUT_LEAD for i in range(1, n)]
+    logic = [0.0] + [timing.fall(i - 1) + LOGIC_DELAY for i in range(1, n)]
     lines = [title, f".include {header}", f".include {netlist}"]
     for block in ("vtamp_array", "kanfold"):
         lines.append(f".include {ROOT / 'circuits' / (block + '.spice')}")
@@ -131,8 +135,15 @@ def deck(cycles, vdd, header, netlist, title):
     xs = [cycle.x for cycle in cycles]
     lines.append(f"vinp inps 0 {pwl(stepped([VCM + x / 2 for x in xs], change))}")
     lines.append(f"vinn inns 0 {pwl(stepped([VCM - x / 2 for x in xs], change))}")
-    lines.append(f"rinp inps vinp {SOURCE_OHMS}")
-    lines.append(f"rinn inns vinn {SOURCE_OHMS}")
+    if offsets:
+        lines.append("* offsets in series, altered between blocks")
+        lines.append("voffp inps inpo dc 0")
+        lines.append("voffn inns inno dc 0")
+        lines.append(f"rinp inpo vinp {SOURCE_OHMS}")
+        lines.append(f"rinn inno vinn {SOURCE_OHMS}")
+    else:
+        lines.append(f"rinp inps vinp {SOURCE_OHMS}")
+        lines.append(f"rinn inns vinn {SOURCE_OHMS}")
 
     lines.append("")
     lines.append("* calibration pins, driven like logic outputs")
@@ -198,8 +209,9 @@ def held_bits(data, timing, n, vdd):
 
 
 def arbiter_dt(data, timing, n, bit, vdd):
-    # time of fb less time of fa at half supply, in ps: positive when side a wins
-    t, half = data["time"], vdd / 2
+    # Time of fb less time of fa, in ps: positive when side a wins. The edges are timed at 0.3 vdd,
+    # below the NAND latch's threshold, so that the latch's kickback on the losing input is not timed.
+    t, half = data["time"], DT_LEVEL * vdd
     window = (timing.rise(n), timing.fall(n))
     ta = measure.first_crossing(t, data[f"v(xdut.fa{bit})"], half, "rise", *window)
     tb = measure.first_crossing(t, data[f"v(xdut.fb{bit})"], half, "rise", *window)

@@ -33,7 +33,7 @@ class Session:
         self.process.stdin.flush()
         output = []
         for line in self.process.stdout:
-            if DONE in line:
+            if line.strip() == DONE:
                 break
             output.append(line)
         else:

@@ -14,13 +14,17 @@ def ramp():
 def plans(with_400):
     xs, _ = ramp()
     half = len(xs) // 2
-    result = [
-        bench.Plan(list(range(0, 16)), [("low", xs[:half], 4e-9)]),
-        bench.Plan(list(range(16, 32)), [("high", xs[half:], 4e-9)]),
+    if not with_400:
+        return [
+            bench.Plan(list(range(0, 16)), [("low", xs[:half], 4e-9)]),
+            bench.Plan(list(range(16, 32)), [("high", xs[half:], 4e-9)]),
+        ]
+    return [
+        bench.Plan(list(range(0, 8)), [("low", xs[:half], 4e-9)]),
+        bench.Plan(list(range(8, 16)), [("high", xs[half:], 4e-9)]),
+        bench.Plan(list(range(16, 24)), [("fast_low", xs[:half], 2.5e-9)]),
+        bench.Plan(list(range(24, 32)), [("fast_high", xs[half:], 2.5e-9)]),
     ]
-    if with_400:
-        result.append(bench.Plan([], [("fast", xs, 2.5e-9)]))
-    return result
 
 
 def report(path, xs, expected, codes, words):
@@ -45,10 +49,14 @@ def main():
     power = (bench.power_mw(result.ramps["low"], vdd) + bench.power_mw(result.ramps["high"], vdd)) / 2
     print(f"power_mw = {power:.4f}")
     if with_400:
-        fast, words_fast = bench.convert(result.ramps["fast"], vdd)
+        fast_low, words_fast_low = bench.convert(result.ramps["fast_low"], vdd)
+        fast_high, words_fast_high = bench.convert(result.ramps["fast_high"], vdd)
+        fast, words_fast = fast_low + fast_high, words_fast_low + words_fast_high
         report(env["dir"] / "staircase_400.txt", xs, expected, fast, words_fast)
         print(f"bad_codes_400 = {bench.bad_codes(fast, expected)}")
 
+    separation = min(bench.fold_separation(result.ramps[name], vdd) for name in ("low", "high"))
+    print(f"fold_separation_min_ps = {separation:.3f}")
     errors = [abs(code - ideal) for code, ideal in zip(codes, expected) if code is not None]
     print(f"code_error_max = {max(errors) if errors else -1}")
     print(f"unreadable_words = {codes.count(None)}")

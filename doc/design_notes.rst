@@ -1,0 +1,80 @@
+Design notes
+============
+
+Each entry is a failure met while designing the first cut, with its cause and the fix that was
+kept. Figures name the run that showed them.
+
+Hold nodes droop when the amplifiers fire
+-----------------------------------------
+
+With a plain clocked tail, the hold nodes fell by 370 mV within 0.4 ns of the clock edge (32
+amplifiers sharing ideal-switch hold nodes, tt). The hold nodes are almost all gate capacitance of
+the input devices, and when the tail pulls the common source down, each input channel draws about
+3 fC from its floating gate. The taps are held by the ladder and do not move, so the four-input
+balance is lost and the lowest gates go below threshold. Each amplifier now carries a half-size
+device on each hold node whose source and drain are the amplifier's clock. Its channel vanishes as
+the input channels form and returns the charge. The droop at the decision time is now 26 mV in the
+same run, and what remains is trimmed, because calibration samples through the same switch.
+
+Sign flip of the trim bank moved the zero
+-----------------------------------------
+
+Changing the sign bit at magnitude 0 moved the amplifier's time difference by 4.4 ps (tt, single
+amplifier), a dead zone of about 7 mV that the sign-first search would leave as residual offset.
+Bank b had one element fewer than bank a, so the bank steered to a side loaded it by one more
+floating element. Bit 5 now has a partner in bank b like every other bit. The jump fell to 1.3 ps
+in the same run, of which one step is the bit itself.
+
+Trim range too small for the mismatch
+-------------------------------------
+
+With a 0.10 fF least step the full range was about +-30 ps at the amplifier outputs, while 20
+mismatch draws of one amplifier (tt, seeds 1 to 20) gave a standard deviation of 8.3 ps and a worst
+of 23.6 ps. Every element difference was doubled. The step is now about 1.2 ps (0.15 LSB) and the
+range about +-60 ps.
+
+Supply net renamed by ngspice
+-----------------------------
+
+A deck whose converter instance line carried a node named vdd simulated with every block
+unpowered: ngspice's parameter expansion rewrote the node to ``{vdd}`` on subcircuit lines with
+more than about 100 nodes, because the corner header defines a parameter vdd. All blocks and
+benches now name the supply nets vpwr and vgnd.
+
+Netlist expansion takes 90 seconds
+----------------------------------
+
+Expanding the kit's device subcircuits grows with the square of their count (7 s for 500 MOSFETs,
+25 s for 1,000, 96 s for 2,000), so every ngspice start on the whole converter cost about 90 s
+before its first time point. The converter benches now keep one ngspice process per worker in pipe
+mode and stop, alter and resume a single transient, so each worker expands the netlist once.
+
+Folding paths skewed by 80 ps
+-----------------------------
+
+In the first whole-converter run (tt, no trim) every tied amplifier reached its arbiter with side b
+80 to 95 ps ahead. The a path (late selection, then early) ran through a NOR with a series pmos pair
+and a NOR with one 0.5 um nmos, the b path through parallel devices and a stack whose lower device
+was already on. The delay of a series stack also depended on which input came last. Every stack is
+now built twice with its inputs in both orders, and the second-level NOR's nmos grew to 0.8 um. An
+idealized folding run with 0.4 ns input ramps gives -5.4 ps at T1 and +1.5 ps at T17 (tt).
+
+Calibration pins changed while the amplifiers decided
+-----------------------------------------------------
+
+Two workers that tied the same amplifier in the same cycle disagreed by 9 ps (tt, no mismatch),
+because their next cycles differed: tap_sel changed 0.3 ns after the rising edge, and the tap
+mux's charge kicked the ladder taps while the amplifiers were still deciding. The calibration pins
+now change 0.3 ns after the falling edge, as they would from flip-flops on that edge, and the input
+steps 0.1 ns before it. Every worker's draw is compared at the start of each run.
+
+Arbiter hold latch
+------------------
+
+A ratioed hold latch of 20 transistors (clocked pmos stacks against a cross-coupled pair) lifted
+its node to only 0.36 V at tt and stuck at the slow corner. The latch is now a pair of clock-gated
+OAI21 gates with no ratio, 23 transistors in all. The first version of it took 412 ps to decide a
+2 ps difference at the slow corner; wider NAND nmos with the inputs at the bottom of each stack
+brought it to 333 ps (arbiter_block, slow). A hold-flip check that only skewed the returning inputs
+by up to 100 ps could not fail, because this NAND pair does not flip within that skew; skews of
+200 and 400 ps were added, and an ungated latch then shows 4 flips.

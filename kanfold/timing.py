@@ -1,0 +1,82 @@
+import sys
+
+from kanfold import converter as cv, fit, measure
+from kanfold.session import Session
+
+TARGETS = (1, 2, 16, 31, 32, 33, 63)
+TOGGLES = (0.5, -0.5, 0.5, -0.5)
+SAVES = [f"v(fine{i})" for i in range(cv.FINE)] + [f"v(xdut.fa{i})" for i in range(cv.FINE)] + [
+    f"v(xdut.fb{i})" for i in range(cv.FINE)] + ["v(clk)"]
+
+
+def fine_bit(k):
+    return (k - 1) % cv.FINE
+
+
+def cycles():
+    plan = [cv.Cycle(x=0.0), cv.Cycle(x=0.0)]
+    fits, blocks = {}, {}
+    for k in TARGETS:
+        fits[k] = len(plan)
+        plan += [cv.Cycle(x=cv.transition(k) + side * cv.LSB) for side in (-0.5, 0.5)]
+    for k in TARGETS:
+        blocks[k] = len(plan)
+        plan += [cv.Cycle(x=cv.transition(k) + side * cv.LSB) for side in TOGGLES]
+    plan.append(cv.Cycle(x=plan[-1].x))
+    return plan, fits, blocks
+
+
+def main():
+    env = cv.environment()
+    vdd, folder = env["vdd"], env["dir"]
+    plan, fits, blocks = cycles()
+    text, timing = cv.deck(plan, vdd, env["header"], env["netlist"], "kanfold decision time", offsets=True)
+    deck = folder / "timing.sp"
+    deck.write_text(text)
+    data_path = folder / "timing.data"
+    session = Session(deck, folder / "timing.log")
+    session.command("set wr_singlescale")
+    session.command("save " + " ".join(SAVES))
+    stop = timing.stop()
+
+    first = blocks[TARGETS[0]]
+    data = cv.run_until(session, timing.fall(first - 1) - cv.INPUT_LEAD, stop, SAVES, data_path, False)
+    shifts = {}
+    for k in TARGETS:
+        n = fits[k]
+        dts = [cv.arbiter_dt(data, timing, n + j, fine_bit(k), vdd) for j in range(2)]
+        x0, slope = fit.zero_fit([cv.transition(k) - 0.5 * cv.LSB, cv.transition(k) + 0.5 * cv.LSB], dts)
+        shifts[k] = x0 - cv.transition(k)
+        print(f"transition_shift_mv_t{k} = {shifts[k] * 1000:.3f}")
+
+    worst = 0.0
+    for index, k in enumerate(TARGETS):
+        session.command(f"alter voffp dc={shifts[k] / 2:.6g}")
+        session.command(f"alter voffn dc={-shifts[k] / 2:.6g}")
+        after = timing.fall(blocks[TARGETS[index + 1]] - 1) - cv.INPUT_LEAD if index + 1 < len(TARGETS) else stop
+        data = cv.run_until(session, after, stop, SAVES, data_path, True)
+        bit = fine_bit(k)
+        delays = []
+        for j in range(len(TOGGLES)):
+            n = blocks[k] + j
+            clock = measure.first_crossing(data["time"], data["v(clk)"], vdd / 2, "rise", timing.rise(n) - 0.1e-9)
+            level = measure.logic_level(data["time"], data[f"v(fine{bit})"], timing.rise(n), vdd)
+            new = measure.logic_level(data["time"], data[f"v(fine{bit})"], timing.rise(n + 1), vdd)
+            if new == level:
+                if j == 0:
+                    continue
+                raise RuntimeError(f"T{k}: fine{bit} did not toggle at +-0.5 LSB in cycle {n}")
+            edge = "rise" if new else "fall"
+            change = measure.first_crossing(data["time"], data[f"v(fine{bit})"], vdd / 2, edge, clock, timing.rise(n + 1))
+            delays.append((change - clock) * 1e9)
+        if len(delays) < len(TOGGLES) - 1:
+            raise RuntimeError(f"T{k}: only {len(delays)} decisions measured")
+        print(f"decision_ns_t{k} = {max(delays):.4f}")
+        worst = max(worst, max(delays))
+    session.close()
+    print(f"decision_ns = {worst:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
