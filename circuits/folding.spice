@@ -2,7 +2,7 @@
 
 * Each series stack is built twice with its inputs in both orders, so the gate's delay does
 * not depend on which input arrives last. Sizes balance the a path (late then early) against
-* the b path (early then late) to within a few ps at the typical corner.
+* the b path (early then late) at the arbiters to within a few ps at the typical corner.
 
 * group 0
 xa01_0p1 xa01_0_s1 oa0 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -33,8 +33,8 @@ xfa_0p1 xfa_0_s1 a01_0 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as
 xfa_0p2 fan0 a23_0 xfa_0_s1 vpwr sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfa_0p3 xfa_0_s2 a23_0 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfa_0p4 fan0 a01_0 xfa_0_s2 vpwr sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfa_0n1 fan0 a01_0 vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xfa_0n2 fan0 a23_0 vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xfa_0n1 fan0 a01_0 vgnd vgnd sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfa_0n2 fan0 a23_0 vgnd vgnd sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfb_0p1 fbn0 b01_0 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xfb_0p2 fbn0 b23_0 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xfb_0n1 fbn0 b01_0 xfb_0_s1 vgnd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -71,8 +71,8 @@ xfa_1p1 xfa_1_s1 a01_1 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as
 xfa_1p2 fan1 a23_1 xfa_1_s1 vpwr sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfa_1p3 xfa_1_s2 a23_1 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfa_1p4 fan1 a01_1 xfa_1_s2 vpwr sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfa_1n1 fan1 a01_1 vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xfa_1n2 fan1 a23_1 vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xfa_1n1 fan1 a01_1 vgnd vgnd sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfa_1n2 fan1 a23_1 vgnd vgnd sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfb_1p1 fbn1 b01_1 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xfb_1p2 fbn1 b23_1 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xfb_1n1 fbn1 b01_1 xfb_1_s1 vgnd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -109,8 +109,8 @@ xfa_2p1 xfa_2_s1 a01_2 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as
 xfa_2p2 fan2 a23_2 xfa_2_s1 vpwr sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfa_2p3 xfa_2_s2 a23_2 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfa_2p4 fan2 a01_2 xfa_2_s2 vpwr sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfa_2n1 fan2 a01_2 vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xfa_2n2 fan2 a23_2 vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xfa_2n1 fan2 a01_2 vgnd vgnd sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfa_2n2 fan2 a23_2 vgnd vgnd sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfb_2p1 fbn2 b01_2 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xfb_2p2 fbn2 b23_2 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xfb_2n1 fbn2 b01_2 xfb_2_s1 vgnd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -147,8 +147,8 @@ xfa_3p1 xfa_3_s1 a01_3 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as
 xfa_3p2 fan3 a23_3 xfa_3_s1 vpwr sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfa_3p3 xfa_3_s2 a23_3 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfa_3p4 fan3 a01_3 xfa_3_s2 vpwr sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfa_3n1 fan3 a01_3 vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xfa_3n2 fan3 a23_3 vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xfa_3n1 fan3 a01_3 vgnd vgnd sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfa_3n2 fan3 a23_3 vgnd vgnd sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfb_3p1 fbn3 b01_3 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xfb_3p2 fbn3 b23_3 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xfb_3n1 fbn3 b01_3 xfb_3_s1 vgnd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -185,8 +185,8 @@ xfa_4p1 xfa_4_s1 a01_4 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as
 xfa_4p2 fan4 a23_4 xfa_4_s1 vpwr sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfa_4p3 xfa_4_s2 a23_4 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfa_4p4 fan4 a01_4 xfa_4_s2 vpwr sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfa_4n1 fan4 a01_4 vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xfa_4n2 fan4 a23_4 vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xfa_4n1 fan4 a01_4 vgnd vgnd sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfa_4n2 fan4 a23_4 vgnd vgnd sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfb_4p1 fbn4 b01_4 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xfb_4p2 fbn4 b23_4 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xfb_4n1 fbn4 b01_4 xfb_4_s1 vgnd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -223,8 +223,8 @@ xfa_5p1 xfa_5_s1 a01_5 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as
 xfa_5p2 fan5 a23_5 xfa_5_s1 vpwr sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfa_5p3 xfa_5_s2 a23_5 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfa_5p4 fan5 a01_5 xfa_5_s2 vpwr sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfa_5n1 fan5 a01_5 vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xfa_5n2 fan5 a23_5 vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xfa_5n1 fan5 a01_5 vgnd vgnd sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfa_5n2 fan5 a23_5 vgnd vgnd sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfb_5p1 fbn5 b01_5 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xfb_5p2 fbn5 b23_5 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xfb_5n1 fbn5 b01_5 xfb_5_s1 vgnd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -261,8 +261,8 @@ xfa_6p1 xfa_6_s1 a01_6 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as
 xfa_6p2 fan6 a23_6 xfa_6_s1 vpwr sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfa_6p3 xfa_6_s2 a23_6 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfa_6p4 fan6 a01_6 xfa_6_s2 vpwr sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfa_6n1 fan6 a01_6 vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xfa_6n2 fan6 a23_6 vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xfa_6n1 fan6 a01_6 vgnd vgnd sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfa_6n2 fan6 a23_6 vgnd vgnd sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfb_6p1 fbn6 b01_6 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xfb_6p2 fbn6 b23_6 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xfb_6n1 fbn6 b01_6 xfb_6_s1 vgnd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -299,8 +299,8 @@ xfa_7p1 xfa_7_s1 a01_7 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as
 xfa_7p2 fan7 a23_7 xfa_7_s1 vpwr sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfa_7p3 xfa_7_s2 a23_7 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfa_7p4 fan7 a01_7 xfa_7_s2 vpwr sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfa_7n1 fan7 a01_7 vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xfa_7n2 fan7 a23_7 vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xfa_7n1 fan7 a01_7 vgnd vgnd sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfa_7n2 fan7 a23_7 vgnd vgnd sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfb_7p1 fbn7 b01_7 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xfb_7p2 fbn7 b23_7 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xfb_7n1 fbn7 b01_7 xfb_7_s1 vgnd sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -2,9 +2,9 @@ import threading
 from dataclasses import dataclass, field
 
 from kanfold import calibration, converter as cv, measure, table
-from kanfold.session import Session
+from kanfold.session import Session, Slots
 
-NOMINAL_STEP_PS = 1.15
+NOMINAL_STEP_PS = 0.45
 PROBE_LIMITS = (8, 56)
 DRAW_TOLERANCE_PS = 0.05
 SAVES = (
@@ -27,14 +27,9 @@ def probe_code(dt0):
     return sign, min(PROBE_LIMITS[1], max(PROBE_LIMITS[0], magnitude))
 
 
-def step_from_probe(dt0, dt1, probe):
-    # ps per code along the chosen sign: the probe must move dt towards zero
-    sign, magnitude = probe
-    code = calibration.signed(sign, magnitude)
-    step = (dt0 - dt1) / code
-    if not step > 0:
-        raise RuntimeError(f"trim probe {code:+d} moved dt from {dt0:.2f} to {dt1:.2f} ps: the bank does not trim")
-    return step
+def measured_step(dt0, dt1, probe):
+    # ps per code along the chosen sign, including the other amplifiers' coupling
+    return (dt0 - dt1) / calibration.signed(*probe)
 
 
 @dataclass
@@ -42,6 +37,7 @@ class Plan:
     amplifiers: list
     ramps: list = field(default_factory=list)
     early: list = field(default_factory=list)
+    check: bool = False
 
 
 @dataclass
@@ -52,8 +48,10 @@ class Result:
     step: dict = field(default_factory=dict)
     codes: dict = field(default_factory=dict)
     ramps: dict = field(default_factory=dict)
+    tied: dict = field(default_factory=dict)
     cpu_seconds: float = 0.0
     cycles: int = 0
+    points: int = 0
     draw_check: list = field(default_factory=list)
 
 
@@ -82,6 +80,10 @@ class Worker(threading.Thread):
             marks["pass1"] = len(cycles)
             cycles += [cv.Cycle(x=0.0, cal=1, tap=a) for a in cal]
         marks["spacer1"] = len(cycles)
+        if self.plan.check and cal:
+            cycles.append(cv.Cycle(x=0.0, cal=1, tap=cal[0]))
+            marks["check"] = len(cycles)
+            cycles += [cv.Cycle(x=0.0, cal=1, tap=a) for a in cal]
         first = self.plan.ramps[0][1][0] if self.plan.ramps else 0.0
         cycles.append(cv.Cycle(x=first))
         for name, xs, period in self.plan.ramps:
@@ -132,20 +134,35 @@ class Worker(threading.Thread):
             for offset, a in enumerate(self.plan.amplifiers):
                 dt1 = amplifier_dt(data, timing, marks["pass1"] + offset, a, vdd)
                 result.dt1[a] = dt1
-                step = step_from_probe(result.dt0[a], dt1, probes[a])
-                result.step[a] = step
+                result.step[a] = measured_step(result.dt0[a], dt1, probes[a])
 
-                # the line through the probe, where the other amplifiers load the hold nodes as at the end
-                intercept = dt1 + calibration.signed(*probes[a]) * step
-                result.codes[a] = calibration.code_from_linear(intercept, step)
+                # The probe pass moves every amplifier at once, as the final codes will, and the
+                # amplifiers couple through the shared hold nodes. So the code comes from the line
+                # through the probe with the nominal step; the two passes' difference carries that
+                # coupling and is only reported.
+                intercept = dt1 + calibration.signed(*probes[a]) * NOMINAL_STEP_PS
+                result.codes[a] = calibration.code_from_linear(intercept, NOMINAL_STEP_PS)
 
         self.shared["barrier"].wait()
         cv.set_trims(session, dict(result.codes), vdd, previous=probes)
         data = cv.run_until(session, stop, stop, SAVES, data_path, True)
         for name, xs, period in self.plan.early + self.plan.ramps:
             result.ramps[name] = (data, timing, marks[name], xs)
+        for name in ("pass0", "pass1", "check"):
+            if name in marks:
+                record_tied(result, name, data, timing, marks[name], self.plan.amplifiers, vdd)
         self.shared["cpu"][self.index] = session.close()
         self.shared["cycles"][self.index] = len(cycles)
+        self.shared["points"][self.index] = len(data["time"])
+
+
+def record_tied(result, name, data, timing, start, amplifiers, vdd):
+    # a tied cycle of amplifier a also holds its neighbours a-1 and a+1 at +-2 LSB from their transitions
+    table = result.tied.setdefault(name, {})
+    for offset, a in enumerate(amplifiers):
+        for b in (a - 1, a, a + 1):
+            if 0 <= b < cv.AMPLIFIERS:
+                table[(a, b)] = amplifier_dt(data, timing, start + offset, b, vdd)
 
 
 def calibrate_and_convert(env, plans):
@@ -157,12 +174,14 @@ def calibrate_and_convert(env, plans):
         "draw": {},
         "cpu": {},
         "cycles": {},
+        "points": {},
     }
     workers = [Worker(index, plan, env, shared) for index, plan in enumerate(plans)]
-    for worker in workers:
-        worker.start()
-    for worker in workers:
-        worker.join()
+    with Slots(len(workers)):
+        for worker in workers:
+            worker.start()
+        for worker in workers:
+            worker.join()
     errors = [worker.error for worker in workers if worker.error is not None]
     real = [error for error in errors if not isinstance(error, threading.BrokenBarrierError)]
     if real or errors:
@@ -178,6 +197,7 @@ def calibrate_and_convert(env, plans):
     result.draw_check = draws
     result.cpu_seconds = sum(shared["cpu"].values())
     result.cycles = sum(shared["cycles"].values())
+    result.points = sum(shared["points"].values())
     return result
 
 

@@ -18,8 +18,8 @@ LOGIC_OHMS = 500
 PIN_LOAD = 10e-15
 LOGIC_DELAY = 0.3e-9
 INPUT_LEAD = 0.1e-9
-DT_LEVEL = 0.3
-MAX_STEP = "100p"
+DT_LEVEL = 0.5
+MAX_STEP = "20p"
 
 
 def transition(k):
@@ -209,8 +209,7 @@ def held_bits(data, timing, n, vdd):
 
 
 def arbiter_dt(data, timing, n, bit, vdd):
-    # Time of fb less time of fa, in ps: positive when side a wins. The edges are timed at 0.3 vdd,
-    # below the NAND latch's threshold, so that the latch's kickback on the losing input is not timed.
+    # time of fb less time of fa at half supply, in ps: positive when side a wins
     t, half = data["time"], DT_LEVEL * vdd
     window = (timing.rise(n), timing.fall(n))
     ta = measure.first_crossing(t, data[f"v(xdut.fa{bit})"], half, "rise", *window)

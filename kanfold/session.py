@@ -1,13 +1,66 @@
+import fcntl
+import os
 import resource
 import subprocess
+import time
 from pathlib import Path
 
 DONE = "@@kanfold-done@@"
+INIT = Path(__file__).resolve().parent / "spice"
 FAILURES = ("error", "timestep too small", "singular matrix", "no convergence", "aborted")
+
+
+SESSION_GIB = 2.8
+SLOT_FOLDER = Path("/tmp/kanfold-ngspice-slots")
 
 
 class SimulationError(RuntimeError):
     pass
+
+
+def slot_count():
+    # Each converter session holds about 2.5 GB, and signoff starts every bench run at once, so the
+    # number of sessions on the machine is bounded by its memory as well as its cores.
+    with open("/proc/meminfo") as file:
+        total_kib = int(next(line for line in file if line.startswith("MemTotal")).split()[1])
+    by_memory = int(total_kib / 2**20 / SESSION_GIB) - 1
+    return max(1, min(os.cpu_count() or 1, by_memory))
+
+
+class Slots:
+    """Machine-wide slots for ngspice sessions, taken all at once for one bench run, so that runs
+    waiting for memory never hold part of what another run needs."""
+
+    def __init__(self, count):
+        self.count = count
+        self.files = []
+
+    def __enter__(self):
+        SLOT_FOLDER.mkdir(exist_ok=True)
+        total = slot_count()
+        if self.count > total:
+            raise SimulationError(f"a run needs {self.count} ngspice sessions and the machine holds {total}")
+        while True:
+            taken = []
+            for index in range(total):
+                handle = open(SLOT_FOLDER / f"slot{index}", "a")
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    handle.close()
+                    continue
+                taken.append(handle)
+                if len(taken) == self.count:
+                    self.files = taken
+                    return self
+            for handle in taken:
+                handle.close()
+            time.sleep(5)
+
+    def __exit__(self, *exc):
+        for handle in self.files:
+            handle.close()
+        self.files = []
 
 
 class Session:
@@ -17,6 +70,9 @@ class Session:
     def __init__(self, deck, log):
         self.log = open(log, "w")
         self.started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        # The converter sessions read the project's own start-up file: with ngbehavior=hsa a
+        # converter cycle took 30 s instead of 17 s, which outweighs the faster expansion.
+        environment = dict(os.environ, SPICE_USERINIT_DIR=str(INIT))
         self.process = subprocess.Popen(
             ["ngspice", "-p", str(deck)],
             stdin=subprocess.PIPE,
@@ -25,6 +81,7 @@ class Session:
             text=True,
             bufsize=1,
             cwd=Path(deck).parent,
+            env=environment,
         )
         self.command("set num_threads=1")
 

@@ -14,17 +14,14 @@ def ramp():
 def plans(with_400):
     xs, _ = ramp()
     half = len(xs) // 2
-    if not with_400:
-        return [
-            bench.Plan(list(range(0, 16)), [("low", xs[:half], 4e-9)]),
-            bench.Plan(list(range(16, 32)), [("high", xs[half:], 4e-9)]),
-        ]
-    return [
-        bench.Plan(list(range(0, 8)), [("low", xs[:half], 4e-9)]),
-        bench.Plan(list(range(8, 16)), [("high", xs[half:], 4e-9)]),
-        bench.Plan(list(range(16, 24)), [("fast_low", xs[:half], 2.5e-9)]),
-        bench.Plan(list(range(24, 32)), [("fast_high", xs[half:], 2.5e-9)]),
-    ]
+    halves = (list(range(0, 16)), list(range(16, 32)))
+    result = []
+    for index, (amplifiers, part) in enumerate(zip(halves, (xs[:half], xs[half:]))):
+        ramps = [(f"ramp{index}", part, 4e-9)]
+        if with_400:
+            ramps.append((f"fast{index}", part, 2.5e-9))
+        result.append(bench.Plan(amplifiers, ramps))
+    return result
 
 
 def report(path, xs, expected, codes, words):
@@ -41,32 +38,36 @@ def main():
     result = bench.calibrate_and_convert(env, plans(with_400))
     xs, expected = ramp()
 
-    low, words_low = bench.convert(result.ramps["low"], vdd)
-    high, words_high = bench.convert(result.ramps["high"], vdd)
-    codes, words = low + high, words_low + words_high
+    names = ["ramp0", "ramp1"]
+    codes, words = [], []
+    for name in names:
+        part, part_words = bench.convert(result.ramps[name], vdd)
+        codes += part
+        words += part_words
     report(env["dir"] / "staircase_250.txt", xs, expected, codes, words)
     print(f"bad_codes = {bench.bad_codes(codes, expected)}")
-    power = (bench.power_mw(result.ramps["low"], vdd) + bench.power_mw(result.ramps["high"], vdd)) / 2
+    power = sum(bench.power_mw(result.ramps[name], vdd) for name in names) / len(names)
     print(f"power_mw = {power:.4f}")
     if with_400:
-        fast_low, words_fast_low = bench.convert(result.ramps["fast_low"], vdd)
-        fast_high, words_fast_high = bench.convert(result.ramps["fast_high"], vdd)
-        fast, words_fast = fast_low + fast_high, words_fast_low + words_fast_high
+        fast0, words_fast0 = bench.convert(result.ramps["fast0"], vdd)
+        fast1, words_fast1 = bench.convert(result.ramps["fast1"], vdd)
+        fast, words_fast = fast0 + fast1, words_fast0 + words_fast1
         report(env["dir"] / "staircase_400.txt", xs, expected, fast, words_fast)
         print(f"bad_codes_400 = {bench.bad_codes(fast, expected)}")
 
-    separation = min(bench.fold_separation(result.ramps[name], vdd) for name in ("low", "high"))
+    separation = min(bench.fold_separation(result.ramps[name], vdd) for name in names)
     print(f"fold_separation_min_ps = {separation:.3f}")
     errors = [abs(code - ideal) for code, ideal in zip(codes, expected) if code is not None]
     print(f"code_error_max = {max(errors) if errors else -1}")
     print(f"unreadable_words = {codes.count(None)}")
     print(f"untrimmed_dt_max_ps = {max(abs(v) for v in result.dt0.values()):.3f}")
-    print(f"trim_step_min_ps = {min(result.step.values()):.4f}")
-    print(f"trim_step_max_ps = {max(result.step.values()):.4f}")
+    print(f"probe_step_min_ps = {min(result.step.values()):.4f}")
+    print(f"probe_step_max_ps = {max(result.step.values()):.4f}")
     magnitudes = [m for _, m in result.codes.values()]
     print(f"trim_magnitude_max = {max(magnitudes)}")
     print(f"cpu_s_per_conversion = {result.cpu_seconds / result.cycles:.3f}")
     print(f"simulated_cycles = {result.cycles}")
+    print(f"points_per_cycle = {result.points / result.cycles:.1f}")
     for a in range(cv.AMPLIFIERS):
         sign, magnitude = result.codes[a]
         print(f"code_a{a} = {calibration.signed(sign, magnitude)}")

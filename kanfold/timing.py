@@ -1,10 +1,11 @@
 import sys
 
 from kanfold import converter as cv, fit, measure
-from kanfold.session import Session
+from kanfold.session import Session, Slots
 
 TARGETS = (1, 2, 16, 31, 32, 33, 63)
 TOGGLES = (0.5, -0.5, 0.5, -0.5)
+FIT_POINTS = (-6, -2, 2, 6)
 SAVES = [f"v(fine{i})" for i in range(cv.FINE)] + [f"v(xdut.fa{i})" for i in range(cv.FINE)] + [
     f"v(xdut.fb{i})" for i in range(cv.FINE)] + ["v(clk)"]
 
@@ -18,7 +19,7 @@ def cycles():
     fits, blocks = {}, {}
     for k in TARGETS:
         fits[k] = len(plan)
-        plan += [cv.Cycle(x=cv.transition(k) + side * cv.LSB) for side in (-0.5, 0.5)]
+        plan += [cv.Cycle(x=cv.transition(k) + side * cv.LSB) for side in FIT_POINTS]
     for k in TARGETS:
         blocks[k] = len(plan)
         plan += [cv.Cycle(x=cv.transition(k) + side * cv.LSB) for side in TOGGLES]
@@ -34,6 +35,13 @@ def main():
     deck = folder / "timing.sp"
     deck.write_text(text)
     data_path = folder / "timing.data"
+    with Slots(1):
+        worst = measure_decisions(deck, folder, data_path, timing, fits, blocks, vdd)
+    print(f"decision_ns = {worst:.4f}")
+    return 0
+
+
+def measure_decisions(deck, folder, data_path, timing, fits, blocks, vdd):
     session = Session(deck, folder / "timing.log")
     session.command("set wr_singlescale")
     session.command("save " + " ".join(SAVES))
@@ -44,8 +52,9 @@ def main():
     shifts = {}
     for k in TARGETS:
         n = fits[k]
-        dts = [cv.arbiter_dt(data, timing, n + j, fine_bit(k), vdd) for j in range(2)]
-        x0, slope = fit.zero_fit([cv.transition(k) - 0.5 * cv.LSB, cv.transition(k) + 0.5 * cv.LSB], dts)
+        # the untrimmed transition can lie several LSB from T_k, so the points span +-6 LSB
+        dts = [cv.arbiter_dt(data, timing, n + j, fine_bit(k), vdd) for j in range(len(FIT_POINTS))]
+        x0, slope = fit.zero_fit([cv.transition(k) + side * cv.LSB for side in FIT_POINTS], dts)
         shifts[k] = x0 - cv.transition(k)
         print(f"transition_shift_mv_t{k} = {shifts[k] * 1000:.3f}")
 
@@ -74,8 +83,7 @@ def main():
         print(f"decision_ns_t{k} = {max(delays):.4f}")
         worst = max(worst, max(delays))
     session.close()
-    print(f"decision_ns = {worst:.4f}")
-    return 0
+    return worst
 
 
 if __name__ == "__main__":

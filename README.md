@@ -1,0 +1,90 @@
+# kanfold
+
+kanfold is a 6-bit, 250 MS/s time-based folding flash ADC for one I or Q channel of a direct-conversion
+receiver, on SKY130 at 1.71 to 1.89 V and -40 to 85 C. Thirty-two precharged dynamic amplifiers turn the
+difference between the sampled input and their ladder taps into the time difference of two falling edges.
+NOR and NAND gates fold those edges by four, gate-weighted inverters interpolate between neighbouring folded
+pairs, and 19 NAND arbiters with clock-gated hold latches deliver 16 fine and 3 coarse bits. At power-up the
+calibration logic ties the sampler's input to each amplifier's taps in turn and trims the amplifier with a
+binary MIM bank on its output nodes. This is the first cut: every block is transistors, nothing is drawn
+yet, and the calibration logic and the real-number model are not built.
+
+```
+ vinp,vinn -50R-> iso gate -> sampling gate -> holdp,holdn -> 32 vtamp -> 64 falling edges -> folding -> 16 fine pairs -> 16 arbiters -> fine[15:0]
+                     ^ cal gate + tap mux                    ^ taps k, 64-k                  \ 3 unfolded pairs (T15, T31, T47) -> 3 arbiters -> coarse[2:0]
+ vrefp,vrefn -> ladder (64 x res_high_po) -> 32 odd taps -----'
+ clk -> clock drivers in the sampler, the array and every arbiter        cal, tap_sel[31:0], trim[223:0] <- calibration logic (not built)
+```
+
+## Results
+
+Every figure below is from the schematic (junction areas and estimated wire loads, no layout), at the
+corner named, and from the run named. The table is filled from the first CI run.
+
+The figures are produced by `signoff`, which is required to sign off this design: only a run whose last
+line is `SIGNOFF PASS` is signed off. The current verdict is `SIGNOFF OPEN`: every row, part and fault not
+met or not built yet stands in `signoff/pending` with its figure and reason, and CI prints that list.
+
+## Use
+
+| command | what it does |
+|---|---|
+| `make typical` | the whole converter at 250 MS/s and 400 MS/s at the typical corner (`signoff sim signoff/kanfold.toml staircase --corner tt`) |
+| `make test` | the unit tests, then `signoff run` on every configuration in `signoff/` (the CI job) |
+| `make corners`, `make linearity`, `make timing`, `make blocks` | single benches at their corners, while designing |
+
+`.ci/run` installs the Python packages the project uses (numpy, pytest), checks that ngspice, signoff and
+make are on the machine, prints `signoff/pending` and runs `make test`. 
+
+## Pins
+
+| pin | direction | level or timing |
+|---|---|---|
+| vinp, vinn | input | 1.1 V +- 0.2 V each (0.8 Vpp differential full scale), from a 50 ohm source per side |
+| vrefp, vrefn | input | 1.3 V and 0.9 V (ladder ends) |
+| clk | input | 50% duty; low tracks and precharges, high holds and evaluates |
+| cal | input | 1 during calibration: the isolation gate opens and the tap mux drives the sampler's input |
+| tap_sel0 to tap_sel31 | input | one-hot: tap_sel`a` ties the input to taps 2a+1 and 63-2a, the transition of amplifier `a` |
+| trim0 to trim223 | input | amplifier `a` uses trim`7a` (sign, 1 adds capacitance to side a) and trim`7a+1` to trim`7a+6` (magnitude, most significant first) |
+| fine0 to fine15, coarse0 to coarse2 | output | held decisions, valid from the decision until the next one; read them on the next rising clock edge |
+| vpwr, vgnd | supply | 1.71 to 1.89 V |
+
+The calibration pins are expected to change just after a falling clock edge, so that the tap mux and the
+trim switches settle during the track phase and never kick the taps while the amplifiers decide. The input
+common mode is 1.1 V, not the plan's 0.9 V: at 0.9 V the lowest input gate of the outer amplifiers has no
+overdrive at the slow corner. The supply nets are named vpwr and vgnd because ngspice rewrites a node
+named vdd on long subcircuit lines (see the design notes).
+
+## Blocks
+
+| file | subcircuit | contents | MOSFETs |
+|---|---|---|---|
+| circuits/sampler.spice | sampler | isolation, sampling, dummy and calibration transmission gates per side (nmos in p-wells over deep n-well, bodies tied to the driven node), one-hot tap mux, clock drivers | 226 |
+| circuits/ladder.spice | ladder | 64 res_high_po segments (w 5.73 um, l 0.5 um, 7 in parallel), about 0.43 mA at tt | 0 |
+| circuits/vtamp.spice | vtamp | four-input precharged amplifier with cascodes, hold-charge compensation devices, and a sign-steered bank of six MIM pairs whose length differences set the steps | 29 |
+| circuits/vtamp_array.spice | vtamp_array | 32 amplifiers and a four-stage clock tree, one branch per segment | 948 |
+| circuits/folding.spice | folding | two gate levels per group with symmetric series stacks, 16 interpolating inverter pairs, coarse buffers | 428 |
+| circuits/arbiter.spice | arbiter | NAND arbiter, clock-gated OAI21 hold latch, output buffer | 23 |
+| circuits/kanfold.spice | kanfold | the top level: blocks and pins only | 2,059 in all |
+
+## Benches
+
+| bench | kind | what it does |
+|---|---|---|
+| staircase | command (`kanfold.staircase`) | whole converter: a code-0 pass with cal = 1 and tap_sel stepping through all 32 amplifiers, a probe pass with every amplifier near its code, codes by the calibration rule, then the 64 code centres and two inputs beyond each end at 250 MS/s (and at 400 MS/s at tt), read on the next rising edge |
+| linearity | command (`kanfold.linearity`) | whole converter: the same two passes, then a tied pass after trim; each amplifier's zero is fitted from its own tap and its neighbours' taps (2 LSB either side) before and after trim |
+| timing | command (`kanfold.timing`) | whole converter: the zero of T1, T2, T16, T31, T32, T33 and T63 is fitted, then inputs 0.5 LSB either side of it toggle the bit; the largest delay from clk to the fine pin |
+| sampler_block, arbiter_block | decks | the sampler with the ladder, and one arbiter, against their own budgets |
+
+The converter benches keep one ngspice process per worker in pipe mode and stop, alter and resume one
+transient, because expanding the kit's device subcircuits for the whole converter takes about 90 s. Each
+session holds about 2.5 GB, so the sessions on a machine are limited by its memory (slots under
+/tmp/kanfold-ngspice-slots). The codes come from the calibration rule (`kanfold.calibration.search`: sign,
+then six magnitude bits kept while the sign holds, so the result is truncated) applied to the line through
+each amplifier's probe point with the nominal step of 0.45 ps per code at the arbiter inputs.
+
+## Documents
+
+The design notes (doc/design_notes.rst) keep each failure met while designing with its cause and fix. The
+design review (doc/design_review.rst) gives each finding of the plan's review with the test or run that
+covers it.
