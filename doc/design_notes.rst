@@ -78,3 +78,45 @@ OAI21 gates with no ratio, 23 transistors in all. The first version of it took 4
 brought it to 333 ps (arbiter_block, slow). A hold-flip check that only skewed the returning inputs
 by up to 100 ps could not fail, because this NAND pair does not flip within that skew; skews of
 200 and 400 ps were added, and an ungated latch then shows 4 flips.
+
+Coarse time steps hid the amplifier's time difference
+-----------------------------------------------------
+
+With a 100 ps ceiling on the time step, a tied amplifier whose outputs moved 8.8 ps apart under trim
+moved its arbiter inputs by only 0.5 ps, and decisions at +-1 LSB flipped from cycle to cycle (tt).
+The integrator took 20 to 60 ps steps through the folding gates' edges, where the local truncation
+test passed. With a 20 ps ceiling the same run gives 3.5 ps per LSB at the arbiter inputs and
+decisions that follow the input. Coarser settings (50 ps, or 100 ps with trtol 1 or 3) left 1 to 5 ps
+of cycle-to-cycle scatter. Every converter bench now runs with a 20 ps ceiling.
+
+The trim probe seemed to trim the wrong way
+-------------------------------------------
+
+With all amplifiers of a worker probed at once, some amplifiers' time differences moved away from
+zero (tt, no mismatch). Amplifiers couple through the shared hold nodes: a trimmed amplifier
+discharges later, its input drains kick the hold nodes later, and every other amplifier near its own
+transition sees that. Changing only the other amplifiers' codes by 16 moved amplifier 26 by 3.7 ps at
+its outputs. The probe pass now sets every amplifier near its expected code at once, so it sees
+nearly the final loading, and the code is taken from the line through the probe with the nominal
+step. The difference between the code-0 and probe passes is printed but not used.
+
+Sessions killed for memory
+--------------------------
+
+A converter session holds about 2.5 GB, and signoff starts every bench run at once. Twelve sessions
+on a 24 GB machine were killed by the kernel. Each bench run now takes all the ngspice slots it needs
+at once from a machine-wide set sized by memory and cores, and waits while another run holds them.
+
+HSPICE compatibility mode
+-------------------------
+
+signoff's start-up file sets ngbehavior=hsa, which expands the converter's netlist in 3 s instead of
+90 s but made a converter cycle take 30 s instead of 17 s (tt, seven cycles). The converter sessions
+read the project's own start-up file instead.
+
+Untrimmed transitions too far for a two-point fit
+-------------------------------------------------
+
+The decision-time bench first fitted each transition from inputs 0.5 LSB either side of T_k. At the
+slow corner T1's untrimmed zero lay 6.4 LSB away, 5.9 spans outside the points, which the zero fit
+refuses. The fit now uses inputs 6 and 2 LSB either side.
