@@ -120,3 +120,26 @@ Untrimmed transitions too far for a two-point fit
 The decision-time bench first fitted each transition from inputs 0.5 LSB either side of T_k. At the
 slow corner T1's untrimmed zero lay 6.4 LSB away, 5.9 spans outside the points, which the zero fit
 refuses. The fit now uses inputs 6 and 2 LSB either side.
+
+The first cut does not yet convert at the typical corner
+--------------------------------------------------------
+
+The first whole-converter run through signoff (staircase, tt, schematic) gave 39 bad codes of 68 at
+250 MS/s and 35 at 400 MS/s. Codes follow the input over most of the range, but codes 17 to 30 read
+18, codes 31 to 39 give fine words with a hole in the thermometer (0011111100111111), and the top
+codes read up to 3 low. Three causes show in the same run, and none is fixed yet.
+
+- The folded edges of different amplifiers coincide away from their transitions: the smallest time
+  difference at a fine arbiter 4 LSB or more from its nearest transition is 0.03 ps. Two amplifiers'
+  late edges reach the same gate within a fraction of a picosecond, so the gate's selection decides
+  nothing. This is the second review case (C2) seen on the transistors.
+- The amplifiers couple through the shared hold nodes, so each amplifier's transition moves with
+  every other amplifier's trim code (3.7 ps at one amplifier's outputs for a change of 16 on 14
+  others). The probe pass of a mismatch sample moved some amplifiers away from zero, and the tied pass
+  after trim in the linearity bench found larger time differences than before trim.
+- The codes come from the nominal step of 0.45 ps per code at the arbiter inputs, while the probe pass
+  moved the tied amplifiers by about 1 ps per code, own trim and coupling together, so the correction
+  overshoots.
+
+Each is an architecture change (hold-node isolation, folding margins, the calibration's treatment of
+the coupling), so the row stays in the pending list with its figure until the next design cut.

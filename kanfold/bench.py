@@ -208,10 +208,14 @@ def convert(ramp, vdd):
         n = start + offset
         try:
             fine, coarse = cv.held_bits(data, timing, n, vdd)
-            words.append("".join(map(str, fine)) + " " + "".join(map(str, coarse)))
-            codes.append(table.decode(fine, coarse))
         except ValueError as error:
             words.append(f"unreadable: {error}")
+            codes.append(None)
+            continue
+        words.append("".join(map(str, fine)) + " " + "".join(map(str, coarse)))
+        try:
+            codes.append(table.decode(fine, coarse))
+        except ValueError:
             codes.append(None)
     return codes, words
 

@@ -119,3 +119,34 @@ def test_arbiter_dt_without_an_edge_fails():
 def test_environment_needs_signoff():
     with pytest.raises(RuntimeError):
         cv.environment()
+
+
+def held_data(words, period=4e-9):
+    timing = cv.Timing([cv.Cycle(x=0.0)] * (len(words) + 1), start=0.0)
+    t = np.linspace(0, timing.stop(), 20001)
+    data = {"time": t}
+    for pin in [f"fine{i}" for i in range(16)] + [f"coarse{j}" for j in range(3)]:
+        data[f"v({pin})"] = np.zeros_like(t)
+    for n, (fine, coarse) in enumerate(words):
+        window = (t >= timing.rise(n) + 1e-9) & (t < timing.rise(n + 1) + 1e-9)
+        for i, bit in enumerate(fine):
+            data[f"v(fine{i})"][window] = 1.8 * bit
+        for j, bit in enumerate(coarse):
+            data[f"v(coarse{j})"][window] = 1.8 * bit
+    return data, timing
+
+
+def test_convert_reads_each_word_at_the_next_rising_edge():
+    from kanfold import table
+    words = [table.encode(code) for code in (5, 40)]
+    data, timing = held_data(words)
+    codes, text = bench.convert((data, timing, 0, [0.0, 0.0]), 1.8)
+    assert codes == [5, 40]
+    assert len(text) == 2
+
+
+def test_convert_marks_a_garbled_word():
+    words = [((1, 0) * 8, (0, 0, 0))]
+    data, timing = held_data(words)
+    codes, text = bench.convert((data, timing, 0, [0.0]), 1.8)
+    assert codes == [None] and len(text) == 1
