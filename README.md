@@ -19,7 +19,33 @@ yet, and the calibration logic and the real-number model are not built.
 ## Results
 
 Every figure below is from the schematic (junction areas and estimated wire loads, no layout), at the
-corner named, and from the run named. The table is filled from the first CI run.
+corner named, and from the run named: the first CI run of this version (`signoff run
+signoff/kanfold.toml`), whose bench logs are under build/signoff/kanfold/spec. The first cut does not
+convert yet; the design notes give the three causes that the same run shows.
+
+| row | limit | figure | run |
+|---|---|---|---|
+| convert_typical | 0 bad codes | 39 of 68 (not met) | staircase, tt |
+| convert_corners | 0 bad codes | tt 39 (not met); slow and fast were still running when this table was written | staircase, tt, slow, fast |
+| convert_mismatch | 0 bad codes | sample 2: 53 (not met); sample 1 had not run when this table was written | staircase, tt, seeds 1 and 2 |
+| power | at most 8 mW | 4.59 mW (met) | staircase, tt |
+| convert_400 (stretch) | 0 bad codes | 35 of 68 | staircase, tt, 400 MS/s |
+| offset_trimmed | within 0.3 LSB | not measured: the path fit stops | linearity, tt, slow, fast, 2 seeds |
+| trim_range | margin at least 0 | not measured: the path fit stops | linearity, tt, slow, fast, 2 seeds |
+| vt_gain (stretch) | at least 1 ps/mV | not measured: the path fit stops | linearity |
+| decision_time | at most 1.6 ns | not measured: T1 did not toggle at +-0.5 LSB | timing, slow |
+| dnl, inl, sndr, model_agreement | see the limits file | not built (model) | |
+| cal_cosim, cal_cycles, logic_bench, logic_reset, flow rows | see the limits file | not built (logic) | |
+| arbiter_decisions, arbiter_hold, arbiter_reset | 0 | 0 at tt, slow and fast (met) | arbiter_block (signoff sim runs while designing) |
+| sampler_track | at most 100 ps | tt 95.7, slow 303, fast 72.7 ps (not met at slow) | sampler_block (tt: CI; slow and fast: signoff sim runs while designing) |
+| sampler_cal | at most 3.1 mV | tt 0.41, slow 26.9, fast 0.13 mV (not met at slow) | sampler_block (as above) |
+| sampler_injection | at most 3.1 mV | tt 0.77, slow 1.11, fast 0.22 mV (met) | sampler_block (as above) |
+| ladder_settle, ladder_current | 1.25 mV, 0.3 mA | 0.91 mV worst, 0.39 mA lowest (met) | sampler_block (as above) |
+
+Beside the rows, the staircase at tt prints the smallest separation of the folded edges away from
+their transitions (0.034 ps), the largest untrimmed time difference at a tied tap (6.3 ps), 25.2 CPU
+seconds per conversion on one core and 198 time points per 4 ns cycle. The mismatch sample 2 needed
+31 CPU seconds per conversion.
 
 The figures are produced by `signoff`, which is required to sign off this design: only a run whose last
 line is `SIGNOFF PASS` is signed off. The current verdict is `SIGNOFF OPEN`: every row, part and fault not
@@ -34,7 +60,11 @@ met or not built yet stands in `signoff/pending` with its figure and reason, and
 | `make corners`, `make linearity`, `make timing`, `make blocks` | single benches at their corners, while designing |
 
 `.ci/run` installs the Python packages the project uses (numpy, pytest), checks that ngspice, signoff and
-make are on the machine, prints `signoff/pending` and runs `make test`. 
+make are on the machine, prints `signoff/pending` and runs `make test`. The first full run of this
+version took about 95 minutes on 8 cores with at most seven ngspice sessions at once, several times the
+200 core-minute budget; the budget and the 15 and 12 minute bench bounds are listed as unmet
+(`ci_budget` in the pending list), and the benches carry 120-minute bounds so that runs waiting for a
+memory slot are not cut off. 
 
 ## Pins
 
@@ -65,7 +95,7 @@ named vdd on long subcircuit lines (see the design notes).
 | circuits/vtamp_array.spice | vtamp_array | 32 amplifiers and a four-stage clock tree, one branch per segment | 948 |
 | circuits/folding.spice | folding | two gate levels per group with symmetric series stacks, 16 interpolating inverter pairs, coarse buffers | 428 |
 | circuits/arbiter.spice | arbiter | NAND arbiter, clock-gated OAI21 hold latch, output buffer | 23 |
-| circuits/kanfold.spice | kanfold | the top level: blocks and pins only | 2,059 in all |
+| circuits/kanfold.spice | kanfold | the top level: blocks and pins only | 2,039 in all |
 
 ## Benches
 
