@@ -91,7 +91,9 @@ runs in every CI run; the others are make targets whose results are recorded in 
      - vcm is 1.1 V, so the lowest gate (0.9 V) keeps overdrive at the slow corner, and the
        staircase prints the smallest separation of the folded edges away from their
        transitions.
-     - staircase (fold_separation_min_ps at every corner, CI)
+     - staircase (fold_separation_min_ps at every corner, CI). The first CI run gives 0.034 ps at
+       tt, so the case holds on the transistors; it is open in the pending list (fold_separation)
+       and is one cause of the missed convert_typical row.
    * - C3
      - Trim codes in the benches never came through the calibration input path.
      - serious
