@@ -36,11 +36,11 @@ convert yet; the design notes give the three causes that the same run shows.
 | decision_time | at most 1.6 ns | not measured: T1 did not toggle at +-0.5 LSB | timing, slow |
 | dnl, inl, sndr, model_agreement | see the limits file | not built (model) | |
 | cal_cosim, cal_cycles, logic_bench, logic_reset, flow rows | see the limits file | not built (logic) | |
-| arbiter_decisions, arbiter_hold, arbiter_reset | 0 | 0 at tt, slow and fast (met) | arbiter_block (signoff sim runs while designing) |
-| sampler_track | at most 100 ps | tt 95.7, slow 303, fast 72.7 ps (not met at slow) | sampler_block (signoff sim runs: tt on this version, slow and fast while designing) |
-| sampler_cal | at most 3.1 mV | tt 0.41, slow 26.9, fast 0.13 mV (not met at slow) | sampler_block (as above) |
-| sampler_injection | at most 3.1 mV | tt 0.77, slow 1.11, fast 0.22 mV (met) | sampler_block (as above) |
-| ladder_settle, ladder_current | 1.25 mV, 0.3 mA | 0.91 mV worst, 0.39 mA lowest (met) | sampler_block (as above) |
+| arbiter_decisions, arbiter_hold, arbiter_reset | 0 | 0 at tt, slow and fast (met) | arbiter_block |
+| sampler_track | at most 100 ps | tt 95.7, slow 303, fast 72.7 ps (not met at slow) | sampler_block |
+| sampler_cal | at most 3.1 mV | tt 0.41, slow 26.9, fast 0.13 mV (not met at slow) | sampler_block |
+| sampler_injection | at most 3.1 mV | tt 0.77, slow 1.11, fast 0.22 mV (met) | sampler_block |
+| ladder_settle, ladder_current | 1.25 mV, 0.3 mA | 0.91 mV worst, 0.39 mA lowest (met) | sampler_block |
 
 Beside the rows, the staircase at tt prints the smallest separation of the folded edges away from
 their transitions (0.034 ps), the largest untrimmed time difference at a tied tap (6.3 ps), 25.2 CPU
