@@ -26,7 +26,7 @@ convert yet; the design notes give the three causes that the same run shows.
 | row | limit | figure | run |
 |---|---|---|---|
 | convert_typical | 0 bad codes | 39 of 68 (not met) | staircase, tt |
-| convert_corners | 0 bad codes | tt 39, slow 51 (not met); fast was still running when this table was written | staircase, tt, slow, fast |
+| convert_corners | 0 bad codes | tt 39, slow 51, fast 18 (not met) | staircase, tt, slow, fast |
 | convert_mismatch | 0 bad codes | sample 2: 53 (not met); sample 1 had not run when this table was written | staircase, tt, seeds 1 and 2 |
 | power | at most 8 mW | 4.59 mW (met) | staircase, tt |
 | convert_400 (stretch) | 0 bad codes | 35 of 68 | staircase, tt, 400 MS/s |
@@ -45,7 +45,7 @@ convert yet; the design notes give the three causes that the same run shows.
 Beside the rows, the staircase at tt prints the smallest separation of the folded edges away from
 their transitions (0.034 ps), the largest untrimmed time difference at a tied tap (6.3 ps), 25.2 CPU
 seconds per conversion on one core and 198 time points per 4 ns cycle. The mismatch sample 2 needed
-31 CPU seconds per conversion, and the slow corner 33.
+31 CPU seconds per conversion, and the slow and fast corners 32 to 33.
 
 The figures are produced by `signoff`, which is required to sign off this design: only a run whose last
 line is `SIGNOFF PASS` is signed off. The current verdict is `SIGNOFF OPEN`: every row, part and fault not
