@@ -27,7 +27,7 @@ convert yet; the design notes give the three causes that the same run shows.
 |---|---|---|---|
 | convert_typical | 0 bad codes | 39 of 68 (not met) | staircase, tt |
 | convert_corners | 0 bad codes | tt 39, slow 51, fast 18 (not met) | staircase, tt, slow, fast |
-| convert_mismatch | 0 bad codes | sample 2: 53 (not met); sample 1 had not run when this table was written | staircase, tt, seeds 1 and 2 |
+| convert_mismatch | 0 bad codes | seed 1: 58, seed 2: 53 (not met) | staircase, tt, seeds 1 and 2 |
 | power | at most 8 mW | 4.59 mW (met) | staircase, tt |
 | convert_400 (stretch) | 0 bad codes | 35 of 68 | staircase, tt, 400 MS/s |
 | offset_trimmed | within 0.3 LSB | not measured: the path fit stops | linearity, tt, slow, fast, 2 seeds |
@@ -61,7 +61,7 @@ met or not built yet stands in `signoff/pending` with its figure and reason, and
 
 `.ci/run` installs the Python packages the project uses (numpy, pytest), checks that ngspice, signoff and
 make are on the machine, prints `signoff/pending` and runs `make test`. The first full run of this
-version took about 95 minutes on 8 cores with at most seven ngspice sessions at once, several times the
+version took 89 minutes on 8 cores with at most seven ngspice sessions at once, several times the
 200 core-minute budget; the budget and the 15 and 12 minute bench bounds are listed as unmet
 (`ci_budget` in the pending list), and the benches carry 120-minute bounds so that runs waiting for a
 memory slot are not cut off. 
