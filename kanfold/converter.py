@@ -197,6 +197,8 @@ def run_until(session, t, stop, saves, data_path, started):
         session.command("resume")
     else:
         session.command(f"tran {MAX_STEP} {stop:.6g}")
+    # a file left by an earlier stop must never be read as this one's
+    Path(data_path).unlink(missing_ok=True)
     session.command(f"wrdata {data_path} " + " ".join(saves))
     return measure.read_wrdata(data_path, saves, single_scale=True)
 
