@@ -1,4 +1,4 @@
-.subckt vtamp hp hn ta tb clk outa outb sgn m5 m4 m3 m2 m1 m0 vpwr vgnd
+.subckt vtamp hp hn ta tb clk outa outb c6 c5 c4 c3 c2 c1 c0 vpwr vgnd
 
 * input quad
 * 0.75 um2 each keeps the hold load near 36 fF a gate pair; l=0.5 for square-law matching
@@ -15,67 +15,100 @@ xdp clk hp clk vgnd sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.22 as=0.22 pd=2.08
 xdn clk hn clk vgnd sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.22 as=0.22 pd=2.08 ps=2.08
 
 * cascodes
-* keep the input drains near 1 V while the outputs fall, so little drain swing reaches the hold nodes
-xca outa vpwr da vgnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcb outb vpwr db vgnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* keep the input drains near 1 V while the nodes fall, so little drain swing reaches the hold nodes
+xca na vpwr da vgnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcb nb vpwr db vgnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * tail
 * a switch, not a current source: cs stays near ground so the low taps keep their overdrive
 xt cs clk vgnd vgnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * precharge
-xpa outa clk vpwr vpwr sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpb outb clk vpwr vpwr sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpa na clk vpwr vpwr sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpb nb clk vpwr vpwr sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* node load
-* sets the discharge near 0.4 ns at tt, which gives about 0.7 ps/mV
-xla outa vgnd sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1
-xlb outb vgnd sky130_fd_pr__cap_mim_m3_1 w=3 l=3 mult=1
+* squarers
+* The first inverter's threshold defines the edge, so the folding gates select between sharp edges
+* instead of blending two 0.4 ns ramps. Both sides carry the same devices and the same load.
+xq1an qa na vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ small, 1.3 fF on the node
+xq1ap qa na vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42 $ threshold near vdd/2
+xq2an outa qa vgnd vgnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ falling edge into 5 fF of gates
+xq2ap outa qa vpwr vpwr sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset edge, 2 ns to settle
+xq1bn qb nb vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ small, 1.3 fF on the node
+xq1bp qb nb vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.42 ps=2.42 $ threshold near vdd/2
+xq2bn outb qb vgnd vgnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ falling edge into 5 fF of gates
+xq2bp outb qb vpwr vpwr sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset edge, 2 ns to settle
 
-* sign steering
-* Bank a joins the side to be slowed and bank b the other side. PMOS passes the whole swing
-* from vpwr down to the first gate's threshold at every corner.
-xsgp sgnb sgn vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsgn sgnb sgn vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xsaa outa sgnb topa vpwr sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsab outb sgn topa vpwr sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsba outa sgn topb vpwr sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xsbb outb sgnb topb vpwr sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* bank a
-* Each bit differs from its bank b partner by 0.09 to 2.88 um of length, so each step is the
-* difference of two units (0.21 to 6.6 fF at tt); a whole unit would be a 13 mV step.
-xca0 topa ba0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1.09 mult=1
-xca1 topa ba1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1.18 mult=1
-xca2 topa ba2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1.36 mult=1
-xca3 topa ba3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1.72 mult=1
-xca4 topa ba4 sky130_fd_pr__cap_mim_m3_1 w=1 l=2.44 mult=1
-xca5 topa ba5 sky130_fd_pr__cap_mim_m3_1 w=1 l=3.88 mult=1
-xna0 ba0 m0 vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xna1 ba1 m1 vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xna2 ba2 m2 vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xna3 ba3 m3 vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xna4 ba4 m4 vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xna5 ba5 m5 vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* bank b
-* equal units, so both banks load their sides alike at magnitude 0 whatever the sign
-xcb0 topb bb0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=1
-xcb1 topb bb1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=1
-xcb2 topb bb2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=1
-xcb3 topb bb3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=1
-xcb4 topb bb4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=1
-xcb5 topb bb5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=1
-xnb0 bb0 m0 vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnb1 bb1 m1 vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnb2 bb2 m2 vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnb3 bb3 m3 vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnb4 bb4 m4 vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xnb5 bb5 m5 vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* trim bank
+* Each bit owns a pair of elements: the larger goes to node a and the smaller to node b when the
+* bit is 1, the other way round when it is 0. The total on the two nodes never changes with the
+* code, so trim moves the difference of the two edges and not their mean. The elements are
+* 1 x 2 um units whose partners are longer by 0.07 um times the bit weight, a step of 0.32 fF a
+* code at tt; every element is always on one node and replaces a fixed load capacitor.
+xinv0n k0 c0 vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinv0p k0 c0 vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinv1n k1 c1 vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinv1p k1 c1 vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinv2n k2 c2 vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinv2p k2 c2 vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinv3n k3 c3 vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinv3p k3 c3 vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinv4n k4 c4 vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinv4p k4 c4 vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinv5n k5 c5 vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinv5p k5 c5 vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinv6n k6 c6 vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinv6p k6 c6 vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcl0 l0 vgnd sky130_fd_pr__cap_mim_m3_1 w=1 l=2.035 mult=1
+xcs0 s0 vgnd sky130_fd_pr__cap_mim_m3_1 w=1 l=2 mult=1
+xla0 na k0 l0 vpwr sky130_fd_pr__pfet_01v8 w=1.52 l=0.15 ad=0.441 as=0.441 pd=3.62 ps=3.62
+xlb0 nb c0 l0 vpwr sky130_fd_pr__pfet_01v8 w=1.52 l=0.15 ad=0.441 as=0.441 pd=3.62 ps=3.62
+xsb0 nb k0 s0 vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsa0 na c0 s0 vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xcl1 l1 vgnd sky130_fd_pr__cap_mim_m3_1 w=1 l=2.07 mult=1
+xcs1 s1 vgnd sky130_fd_pr__cap_mim_m3_1 w=1 l=2 mult=1
+xla1 na k1 l1 vpwr sky130_fd_pr__pfet_01v8 w=1.55 l=0.15 ad=0.449 as=0.449 pd=3.68 ps=3.68
+xlb1 nb c1 l1 vpwr sky130_fd_pr__pfet_01v8 w=1.55 l=0.15 ad=0.449 as=0.449 pd=3.68 ps=3.68
+xsb1 nb k1 s1 vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsa1 na c1 s1 vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xcl2 l2 vgnd sky130_fd_pr__cap_mim_m3_1 w=1 l=2.14 mult=1
+xcs2 s2 vgnd sky130_fd_pr__cap_mim_m3_1 w=1 l=2 mult=1
+xla2 na k2 l2 vpwr sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xlb2 nb c2 l2 vpwr sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsb2 nb k2 s2 vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsa2 na c2 s2 vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xcl3 l3 vgnd sky130_fd_pr__cap_mim_m3_1 w=1 l=2.28 mult=1
+xcs3 s3 vgnd sky130_fd_pr__cap_mim_m3_1 w=1 l=2 mult=1
+xla3 na k3 l3 vpwr sky130_fd_pr__pfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98
+xlb3 nb c3 l3 vpwr sky130_fd_pr__pfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98
+xsb3 nb k3 s3 vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsa3 na c3 s3 vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xcl4 l4 vgnd sky130_fd_pr__cap_mim_m3_1 w=1 l=2.56 mult=1
+xcs4 s4 vgnd sky130_fd_pr__cap_mim_m3_1 w=1 l=2 mult=1
+xla4 na k4 l4 vpwr sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 ad=0.548 as=0.548 pd=4.36 ps=4.36
+xlb4 nb c4 l4 vpwr sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 ad=0.548 as=0.548 pd=4.36 ps=4.36
+xsb4 nb k4 s4 vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsa4 na c4 s4 vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xcl5 l5 vgnd sky130_fd_pr__cap_mim_m3_1 w=1 l=3.12 mult=1
+xcs5 s5 vgnd sky130_fd_pr__cap_mim_m3_1 w=1 l=2 mult=1
+xla5 na k5 l5 vpwr sky130_fd_pr__pfet_01v8 w=2.28 l=0.15 ad=0.661 as=0.661 pd=5.14 ps=5.14
+xlb5 nb c5 l5 vpwr sky130_fd_pr__pfet_01v8 w=2.28 l=0.15 ad=0.661 as=0.661 pd=5.14 ps=5.14
+xsb5 nb k5 s5 vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsa5 na c5 s5 vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xcl6 l6 vgnd sky130_fd_pr__cap_mim_m3_1 w=1 l=4.24 mult=1
+xcs6 s6 vgnd sky130_fd_pr__cap_mim_m3_1 w=1 l=2 mult=1
+xla6 na k6 l6 vpwr sky130_fd_pr__pfet_01v8 w=3.06 l=0.15 ad=0.887 as=0.887 pd=6.7 ps=6.7
+xlb6 nb c6 l6 vpwr sky130_fd_pr__pfet_01v8 w=3.06 l=0.15 ad=0.887 as=0.887 pd=6.7 ps=6.7
+xsb6 nb k6 s6 vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsa6 na c6 s6 vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * estimated wire load
-cwa outa vgnd 4f
-cwb outb vgnd 4f
+cwa na vgnd 4f
+cwb nb vgnd 4f
+cwqa qa vgnd 1f
+cwqb qb vgnd 1f
+cwoa outa vgnd 2f
+cwob outb vgnd 2f
 cwt cs vgnd 2f
 
 .ends vtamp
