@@ -1,7 +1,7 @@
 CONFIG := signoff/kanfold.toml
 CORNERS := tt slow fast
 
-.PHONY: all typical corners linearity timing blocks unit test signoff clean
+.PHONY: all typical corners linearity timing blocks fold-group cal unit test signoff clean
 
 all: unit
 
@@ -22,6 +22,12 @@ blocks:
 	  signoff sim $(CONFIG) sampler_block --corner $$corner || exit 1; \
 	  signoff sim $(CONFIG) arbiter_block --corner $$corner || exit 1; \
 	done
+
+fold-group:
+	for corner in $(CORNERS); do signoff sim $(CONFIG) fold_group --corner $$corner || exit 1; done
+
+cal:
+	SIGNOFF_DIR=build/cal python3 -m kanfold.logic
 
 unit:
 	python3 -m pytest -q tests

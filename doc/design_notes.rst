@@ -1,8 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while designing the first cut, with its cause and the fix that was
-kept. Figures name the run that showed them.
+Each entry is a failure met while designing, with its cause and the fix that was kept. Figures name the run that showed them.
 
 Hold nodes droop when the amplifiers fire
 -----------------------------------------
@@ -111,8 +110,10 @@ HSPICE compatibility mode
 -------------------------
 
 signoff's start-up file sets ngbehavior=hsa, which expands the converter's netlist in 3 s instead of
-90 s but made a converter cycle take 30 s instead of 17 s (tt, seven cycles). The converter sessions
-read the project's own start-up file instead.
+90 s but made a converter cycle take 30 s instead of 17 s with the default sparse solver (tt, seven
+cycles). With ``.options klu`` in the deck the same start-up file no longer slows the cycles, so the
+converter sessions now read signoff's own start-up file. A converter deck of the second cut sets up
+in 19 s (tt, 3,000 MOSFETs).
 
 Untrimmed transitions too far for a two-point fit
 -------------------------------------------------
@@ -143,3 +144,76 @@ codes read up to 3 low. Three causes show in the same run, and none is fixed yet
 
 Each is an architecture change (hold-node isolation, folding margins, the calibration's treatment of
 the coupling), so the row stays in the pending list with its figure until the next design cut.
+
+Squared edges exposed a skew of the b path
+------------------------------------------
+
+With the squarers in place, every amplifier of fold group 0 reached its arbiter 27 to 37 ps off
+balance, always with the a side early (fold_group, tt, no mismatch, trim at 64). The a path ends in
+a NOR whose falling edge has one 1 um nmos, while the b path ends in a NAND whose two stacks of
+0.5 um nmos in series act like one 0.5 um device. With slow ramps the gates blended their inputs and
+hid the difference; with sharp inputs the b path was simply slower. The NAND's nmos are now 1 um,
+and the same run gives 0.7 to 5 ps. The doubled stacks stay, so the delay still does not depend on
+which input arrives last.
+
+Trim step collapsed at the slow corner
+--------------------------------------
+
+With 0.5 um pmos switches the step at the arbiter was 0.41 to 0.49 ps a code at the slow corner
+against 1.1 to 1.2 ps at tt (fold_group, group 0). The switch's source follows the falling node, so
+its resistance rises during the discharge, and at ss and -40 C the larger elements lagged the node
+and stopped loading it. The switches were widened to 1.5 um, which gave 0.93 to 1.17 ps a code at
+the slow corner.
+
+The bank's most significant bit went the wrong way
+--------------------------------------------------
+
+The first linearity run with the constant-load bank (tt, no mismatch) left amplifiers trimmed to
+code 62 or 63 up to 0.34 LSB off, while those at 64 and above ended within 0.1 LSB. Codes 63 and 64
+of one amplifier in the fold-group deck gave -2.4 and +3.2 ps, a jump of 5.6 ps the wrong way where
+one step of 1.7 ps was due. Every switch was 1.5 um wide, so the 10 fF element of the top bit sat
+behind the same resistance as the 5 fF elements and counted for less than the six lower bits that
+replace it. Each switch is now as wide as its element's share of 1.5 um per 4.95 fF, so every
+element has the same time constant. The same deck then gives 1.7 ps steps across the middle code at
+tt, 1.2 to 1.4 ps at the slow corner and 1.1 to 1.4 ps at the fast one, all monotonic.
+
+Time-step ceiling
+-----------------
+
+The fold-group deck (tt, 22 swept inputs and 8 tied cycles, with the bank of 1.5 um switches) was
+run with ceilings of 5, 10, 12, 15, 20 and 40 ps. Against 5 ps the largest error in an arbiter time
+difference was 0.23, 0.47, 1.0, 1.5 and 7.3 ps. Within 40 ps of balance, which covers the inputs
+within about 3 LSB of a transition where decisions and fits are made, it was 0.15, 0.19, 0.39, 1.18
+and 6.0 ps. 0.05 LSB is about 0.6 ps at 12 ps per LSB, so 15 ps is the coarsest ceiling that holds
+it near every transition; 12 ps would be needed to hold it for the large differences midway between
+transitions too, which decide nothing. ``bypass=1`` cut the CPU time of the same run by 18%, moved
+the differences near a transition by at most 0.17 ps (0.39 ps from the 5 ps run) and the others by
+at most 0.55 ps. A converter cycle then takes about 300 time points.
+
+Pipe-mode sessions kept
+-----------------------
+
+A converter deck now sets up in 19 s, and a cycle costs 28 to 40 CPU seconds depending on how many
+sessions share the machine. A batch run for every pass would repeat the setup and two warm-up cycles
+for each of the three tied passes and the ramp, about 4 minutes a worker, so the converter benches
+keep one session per worker and alter the trims between passes. A session holds 2.8 GB, so the
+machine-wide slots stay too.
+
+Readings after a jump of the tap mux
+------------------------------------
+
+A first run of the staircase flow with short passes read amplifier 16 at 65.9 ps in the probe pass,
+where its step predicted about 1 ps, and the check pass of the same amplifier then disagreed by
+100 ps with both. Each of those tied cycles came right after the tap mux had jumped 24 to 62 LSB,
+and one track phase did not settle the sampler through the mux. Every tied segment now repeats its
+first tap once before it is read, and the ties of the middle-code pass run in order within each
+worker, so that later jumps are 2 to 8 LSB.
+
+Decision bench shifted the input the wrong way
+----------------------------------------------
+
+The decision-time bench could never toggle the bit at T1 at the slow corner. Its offset sources run
+from the bench source to the pin resistor, so the pin sees the source less the offset, and the bench
+applied the fitted shift with the opposite sign, twice the shift away from the transition (29 mV at
+T1). The sign is fixed and a unit test holds it. The zero is also refitted over +-1 LSB before the
+toggles, because the first fit spans 12 LSB.

@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design by reviewers who had no part in it (R1 to R9), and a second
-reading of the plan found four more cases (C1 to C4). Each row gives the failing case, its
-severity, what the design does about it and the test or run that covers it. "CI" marks a check that
-runs in every CI run; the others are make targets whose results are recorded in the README.
+reading of the plan found four more cases (C1 to C4). The first cut was then reviewed on its own
+netlists (R10 to R18), and the plan was revised for each finding. Each row gives the failing case,
+its severity, what the design does about it and the test or run that covers it. "CI" marks a check
+that runs in every CI run; the others are make targets whose results are recorded in the README.
 
 .. list-table::
    :header-rows: 1
@@ -19,9 +20,9 @@ runs in every CI run; the others are make targets whose results are recorded in 
      - A search on sign decisions stops on the last under-corrected code, so the residual is up
        to one whole step; a 0.36 LSB step leaves 17% of amplifiers above 0.3 LSB.
      - serious
-     - Trim step near 0.15 LSB (1.2 ps at tt). Every bench sets codes with the calibration rule
-       (``kanfold.calibration.search``: sign, then six magnitude bits, truncation), never the
-       nearest code.
+     - Trim step near 0.14 LSB at tt and at most 0.25 LSB at every corner. Every bench sets codes
+       with the calibration logic's rule (``kanfold.calibration.search``: seven offset-binary
+       decisions, most significant first, truncation), never the nearest code.
      - linearity (offset_trimmed, CI); tests/test_calibration.py (truncation known answers, CI)
    * - R2
      - The outer amplifiers and the cap corners set the step: at T1 one gate per side is below
@@ -63,7 +64,8 @@ runs in every CI run; the others are make targets whose results are recorded in 
    * - R7
      - Both nodes swing fully every cycle; a fixed bank load breaks the power row.
      - major
-     - Nodes near 50 fF; an unused bank element floats behind its switch.
+     - Nodes near 55 fF, every bank element always on one of the two nodes, no fixed load
+       capacitor.
      - staircase (power, CI)
    * - R8
      - The ladder's settling line contradicted its current.
@@ -88,12 +90,10 @@ runs in every CI run; the others are make targets whose results are recorded in 
      - Folding compares edges of different amplifiers, which coincide when their low taps are
        below threshold (code 55 at the slow corner).
      - serious
-     - vcm is 1.1 V, so the lowest gate (0.9 V) keeps overdrive at the slow corner, and the
-       staircase prints the smallest separation of the folded edges away from their
-       transitions.
-     - staircase (fold_separation_min_ps at every corner, CI). The first CI run gives 0.034 ps at
-       tt, so the case holds on the transistors; it is open in the pending list (fold_separation)
-       and is one cause of the missed convert_typical row.
+     - vcm is 1.1 V, so the lowest gate (0.9 V) keeps overdrive at the slow corner. The first
+       CI run gave 0.034 ps of separation at tt, which R10 explains; squared edges fixed it.
+     - fold_group (fold_group_margin at every corner, CI); staircase (fold_margin and
+       fold_margin_mismatch after trim, CI)
    * - C3
      - Trim codes in the benches never came through the calibration input path.
      - serious
@@ -106,3 +106,63 @@ runs in every CI run; the others are make targets whose results are recorded in 
      - The timing bench measures T31, T32 and T33 as well as T1, T2, T16 and T63 and reports
        the largest delay.
      - timing (decision_time at the slow corner, CI)
+   * - R10
+     - The folding gates blend the amplifiers' 0.4 ns ramps, so the fold collapses (best +0.1 ps
+       where ideal selection gives 57 ps).
+     - serious
+     - A two-inverter squarer on each amplifier output inside vtamp. Squared edges exposed a
+       30 ps skew of the b path, removed by widening the second-level NAND stack (design notes).
+     - fold_group (fold_group_margin at tt, slow and fast, CI); fault_circuit (a pairing slip in
+       fold_gates, caught by fold_group_margin, CI)
+   * - R11
+     - The benches' own start-up file and the default solver cost three times what they need.
+     - serious
+     - ``.options klu bypass=1`` in every transient deck, signoff's own start-up file, and a
+       15 ps ceiling chosen on the fold-group deck. The pipe-mode sessions stay, because a batch
+       run per pass would repeat 19 s of setup and two warm-up cycles (design notes).
+     - staircase, linearity and fold_group print their cycles and CPU seconds (CI)
+   * - R12
+     - CI does not fit a two-core machine (about 700 core-minutes).
+     - serious
+     - Path bench on 17 pin inputs a pass, tied passes of 9, 32 and 32 cycles that also read the
+       neighbours, the ceiling by measurement. The measured total is in the README.
+     - README CI figures; ci_budget in the pending list while it does not hold
+   * - R13
+     - Codes from the nominal step overshoot, because tied amplifiers moved about 1 ps a code.
+     - major
+     - Each code comes from the amplifier's own line: its probe-pass difference and its own step
+       from the fold-group decks at the same corner, by the logic's rule, then a check pass.
+     - staircase (trim_residual, residual_min_codes and residual_max_codes, CI); cal_cosim is
+       not built yet and stays pending
+   * - R14
+     - The amplifiers couple through the floating hold nodes, so an amplifier trimmed early
+       drifts as the others are trimmed.
+     - major
+     - The calibration logic runs the search twice (2,048 cycles). The staircase emulates the
+       second pass by anchoring at the probe pass.
+     - logic (cal_cycles, and two draws with strong coupling that a one-pass search fails, CI);
+       staircase (tied_move_max_ps, CI)
+   * - R15
+     - The sampler misses its own track and calibration rows at the slow corner.
+     - major
+     - Not fixed here; the switches' overdrive is left to the corners work.
+     - sampler_block (sampler_track and sampler_cal, pending at the slow corner, CI)
+   * - R16
+     - A set trim bit loaded both nodes, so the code moved the amplifier's mean delay by up to
+       97 ps and ate the fold margin.
+     - serious
+     - Each bit moves the larger element of its pair to one node and the smaller to the other,
+       so the total on the two nodes is the same for every code (offset binary, seven decisions).
+     - staircase (fold_margin after trim, every corner and both samples, CI); fold_group (its
+       steps at 48 and 80 with the others at 64, CI)
+   * - R17
+     - A line through the code-0 and probe passes measures the coupling, not the step.
+     - serious
+     - The line is anchored at the probe pass and its slope is the amplifier's own step measured
+       with the others held. The check pass's residual must lie in [0, 1 step).
+     - staircase (trim_residual and trim_residual_mismatch, CI)
+   * - R18
+     - The simulation budget does not close (300 to 370 core-minutes).
+     - serious
+     - As R12. cal_cosim will run on the fold-group deck.
+     - README CI figures; ci_budget in the pending list while it does not hold

@@ -1,4 +1,4 @@
-from .calibration import code_from_linear, search, signed, trim_bits
+from .calibration import code_from_line, search, trim_bits
 from .fit import gain_ps_per_mv, zero_fit
 from .measure import (average_power_mw, crossings, first_crossing, logic_level, parse_figures,
                       read_wrdata, worst)

@@ -1,11 +1,9 @@
 import threading
 from dataclasses import dataclass, field
 
-from kanfold import calibration, converter as cv, measure, table
+from kanfold import calibration, converter as cv, foldgroup, measure, table
 from kanfold.session import Session, Slots
 
-NOMINAL_STEP_PS = 0.45
-PROBE_LIMITS = (8, 56)
 DRAW_TOLERANCE_PS = 0.05
 SAVES = (
     [f"v(fine{i})" for i in range(cv.FINE)]
@@ -21,34 +19,32 @@ def amplifier_dt(data, timing, n, a, vdd):
     return polarity * cv.arbiter_dt(data, timing, n, bit, vdd)
 
 
-def probe_code(dt0):
-    sign = 1 if dt0 > 0 else 0
-    magnitude = round(abs(dt0) / NOMINAL_STEP_PS)
-    return sign, min(PROBE_LIMITS[1], max(PROBE_LIMITS[0], magnitude))
-
-
-def measured_step(dt0, dt1, probe):
-    # ps per code along the chosen sign, including the other amplifiers' coupling
-    return (dt0 - dt1) / calibration.signed(*probe)
-
-
 @dataclass
-class Plan:
-    amplifiers: list
-    ramps: list = field(default_factory=list)
-    early: list = field(default_factory=list)
-    check: bool = False
+class Segment:
+    name: str
+    xs: list = field(default_factory=list)
+    ties: list = field(default_factory=list)
+    period: float = 4e-9
+    reach: int = 2
+
+    def lead(self):
+        return 1 if self.ties else 0
+
+    def cycles(self):
+        # a tied segment repeats its first tap once, so that the sampler settles after the jump
+        # from wherever the previous segment left the tap mux
+        if self.ties:
+            ties = self.ties[:1] + list(self.ties)
+            return [cv.Cycle(x=0.0, cal=1, tap=a, period=self.period) for a in ties]
+        return [cv.Cycle(x=x, period=self.period) for x in self.xs]
 
 
 @dataclass
 class Result:
-    dt0: dict = field(default_factory=dict)
-    dt1: dict = field(default_factory=dict)
-    probe: dict = field(default_factory=dict)
-    step: dict = field(default_factory=dict)
-    codes: dict = field(default_factory=dict)
+    readings: dict = field(default_factory=dict)
     ramps: dict = field(default_factory=dict)
-    tied: dict = field(default_factory=dict)
+    codes: list = field(default_factory=list)
+    steps: dict = field(default_factory=dict)
     cpu_seconds: float = 0.0
     cycles: int = 0
     points: int = 0
@@ -56,54 +52,40 @@ class Result:
 
 
 class Worker(threading.Thread):
-    def __init__(self, index, plan, env, shared):
+    """One ngspice session in pipe mode that runs its stages in one transient. Between stages it
+    waits for every worker's readings, takes the new codes from `decide` and alters the trim pins."""
+
+    def __init__(self, index, stages, env, shared):
         super().__init__(name=f"worker{index}")
         self.index = index
-        self.plan = plan
+        self.stages = stages
         self.env = env
         self.shared = shared
         self.error = None
-        self.ramp_data = []
 
-    def cycles(self):
-        cal = self.plan.amplifiers
+    def layout(self):
+        # amplifier 0 tied at the middle code in every worker, so that workers can compare draws
         cycles = [cv.Cycle(x=0.0, cal=1, tap=0), cv.Cycle(x=0.0, cal=1, tap=0)]
-        marks = {}
-        for name, xs, period in self.plan.early:
-            marks[name] = len(cycles)
-            cycles += [cv.Cycle(x=x, period=period) for x in xs]
-        if cal:
-            marks["pass0"] = len(cycles)
-            cycles += [cv.Cycle(x=0.0, cal=1, tap=a) for a in cal]
-            marks["spacer0"] = len(cycles)
-            cycles.append(cv.Cycle(x=0.0, cal=1, tap=cal[0]))
-            marks["pass1"] = len(cycles)
-            cycles += [cv.Cycle(x=0.0, cal=1, tap=a) for a in cal]
-        marks["spacer1"] = len(cycles)
-        if self.plan.check and cal:
-            cycles.append(cv.Cycle(x=0.0, cal=1, tap=cal[0]))
-            marks["check"] = len(cycles)
-            cycles += [cv.Cycle(x=0.0, cal=1, tap=a) for a in cal]
-        first = self.plan.ramps[0][1][0] if self.plan.ramps else 0.0
-        cycles.append(cv.Cycle(x=first))
-        for name, xs, period in self.plan.ramps:
-            marks[name] = len(cycles)
-            cycles += [cv.Cycle(x=x, period=period) for x in xs]
+        marks, ends = {}, []
+        for stage in self.stages:
+            for segment in stage:
+                marks[segment.name] = len(cycles) + segment.lead()
+                cycles += segment.cycles()
+            ends.append(len(cycles) - 1)
         cycles.append(cv.Cycle(x=cycles[-1].x, period=cycles[-1].period))
-        return cycles, marks
+        return cycles, marks, ends
 
     def run(self):
         try:
             self.work()
         except BaseException as error:
             self.error = error
-            self.shared["abort"].set()
             self.shared["barrier"].abort()
 
     def work(self):
         env, vdd = self.env, self.env["vdd"]
         folder = env["dir"]
-        cycles, marks = self.cycles()
+        cycles, marks, ends = self.layout()
         text, timing = cv.deck(cycles, vdd, env["header"], env["netlist"], f"kanfold converter, worker {self.index}")
         deck_path = folder / f"worker{self.index}.sp"
         deck_path.write_text(text)
@@ -113,70 +95,76 @@ class Worker(threading.Thread):
         session.command("save " + " ".join(SAVES))
         stop = timing.stop()
         result = self.shared["result"]
+        codes = {a: calibration.MIDDLE for a in range(cv.AMPLIFIERS)}
+        started = False
 
-        # warm-up: amplifier 0 tied to its taps at code 0 in every worker
-        data = cv.run_until(session, timing.fall(1) + cv.LOGIC_DELAY, stop, SAVES, data_path, False)
-        self.shared["draw"][self.index] = amplifier_dt(data, timing, 1, 0, vdd)
+        for number, (stage, end) in enumerate(zip(self.stages, ends)):
+            last = number == len(self.stages) - 1
+            until = stop if last else timing.fall(end) + cv.LOGIC_DELAY
+            data = cv.run_until(session, until, stop, SAVES, data_path, started)
+            started = True
+            if number == 0:
+                self.shared["draw"][self.index] = amplifier_dt(data, timing, 1, 0, vdd)
+            for segment in stage:
+                record(result, segment, data, timing, marks[segment.name], vdd)
+            if last:
+                break
 
-        # code 0 pass, then a probe near each amplifier's code with every amplifier probed at once,
-        # so that the probe pass sees nearly the loading of the final codes
-        if self.plan.amplifiers:
-            data = cv.run_until(session, timing.fall(marks["spacer0"] - 1) + cv.LOGIC_DELAY, stop, SAVES, data_path, True)
-            for offset, a in enumerate(self.plan.amplifiers):
-                result.dt0[a] = amplifier_dt(data, timing, marks["pass0"] + offset, a, vdd)
-        self.shared["barrier"].wait()
-        probes = {a: probe_code(dt0) for a, dt0 in result.dt0.items()}
-        result.probe.update(probes)
-        cv.set_trims(session, probes, vdd)
+            self.shared["barrier"].wait()
+            new = self.shared["decide"](number, result)
+            if self.index == 0:
+                result.codes.append(dict(new))
+            self.shared["barrier"].wait()
+            cv.set_trims(session, new, vdd, previous=codes)
+            codes = dict(new)
 
-        if self.plan.amplifiers:
-            data = cv.run_until(session, timing.fall(marks["spacer1"] - 1) + cv.LOGIC_DELAY, stop, SAVES, data_path, True)
-            for offset, a in enumerate(self.plan.amplifiers):
-                dt1 = amplifier_dt(data, timing, marks["pass1"] + offset, a, vdd)
-                result.dt1[a] = dt1
-                result.step[a] = measured_step(result.dt0[a], dt1, probes[a])
-
-                # The probe pass moves every amplifier at once, as the final codes will, and the
-                # amplifiers couple through the shared hold nodes. So the code comes from the line
-                # through the probe with the nominal step; the two passes' difference carries that
-                # coupling and is only reported.
-                intercept = dt1 + calibration.signed(*probes[a]) * NOMINAL_STEP_PS
-                result.codes[a] = calibration.code_from_linear(intercept, NOMINAL_STEP_PS)
-
-        self.shared["barrier"].wait()
-        cv.set_trims(session, dict(result.codes), vdd, previous=probes)
-        data = cv.run_until(session, stop, stop, SAVES, data_path, True)
-        for name, xs, period in self.plan.early + self.plan.ramps:
-            result.ramps[name] = (data, timing, marks[name], xs)
-        for name in ("pass0", "pass1", "check"):
-            if name in marks:
-                record_tied(result, name, data, timing, marks[name], self.plan.amplifiers, vdd)
         self.shared["cpu"][self.index] = session.close()
         self.shared["cycles"][self.index] = len(cycles)
         self.shared["points"][self.index] = len(data["time"])
 
 
-def record_tied(result, name, data, timing, start, amplifiers, vdd):
-    # a tied cycle of amplifier a also holds its neighbours a-1 and a+1 at +-2 LSB from their transitions
-    table = result.tied.setdefault(name, {})
-    for offset, a in enumerate(amplifiers):
-        for b in (a - 1, a, a + 1):
+def record(result, segment, data, timing, start, vdd):
+    if not segment.ties:
+        result.ramps[segment.name] = (data, timing, start, list(segment.xs))
+        return
+
+    # a tied cycle of amplifier a also reads its neighbours, 2 LSB apart each
+    for offset, a in enumerate(segment.ties):
+        for b in range(a - segment.reach, a + segment.reach + 1):
             if 0 <= b < cv.AMPLIFIERS:
-                table[(a, b)] = amplifier_dt(data, timing, start + offset, b, vdd)
+                result.readings[(segment.name, a, b)] = amplifier_dt(data, timing, start + offset, b, vdd)
 
 
-def calibrate_and_convert(env, plans):
+def split(items, parts):
+    return [list(items[index::parts]) for index in range(parts)]
+
+
+def own_steps(env):
+    # each amplifier's step with the others held, from the fold-group decks at the same corner
+    steps, cpu, cycles = {}, 0.0, 0
+    for group in range(8):
+        group_steps, group_cpu, group_cycles = foldgroup.group_steps(env, group)
+        steps.update(group_steps)
+        cpu += group_cpu
+        cycles += group_cycles
+    bad = {a: step for a, step in steps.items() if not step > 0}
+    if bad:
+        raise RuntimeError(f"own steps that are not positive: {bad}")
+    return steps, cpu, cycles
+
+
+def calibrate(env, worker_stages, decide):
     result = Result()
     shared = {
         "result": result,
-        "barrier": threading.Barrier(len(plans)),
-        "abort": threading.Event(),
+        "barrier": threading.Barrier(len(worker_stages)),
+        "decide": decide,
         "draw": {},
         "cpu": {},
         "cycles": {},
         "points": {},
     }
-    workers = [Worker(index, plan, env, shared) for index, plan in enumerate(plans)]
+    workers = [Worker(index, stages, env, shared) for index, stages in enumerate(worker_stages)]
     with Slots(len(workers)):
         for worker in workers:
             worker.start()
@@ -186,19 +174,30 @@ def calibrate_and_convert(env, plans):
     real = [error for error in errors if not isinstance(error, threading.BrokenBarrierError)]
     if real or errors:
         raise (real or errors)[0]
-    missing = [a for a in range(cv.AMPLIFIERS) if a not in result.codes]
-    if missing:
-        raise RuntimeError(f"no trim code for amplifiers {missing}")
 
     # every worker expands the same netlist with the same seed, so each must see the same draw
     draws = list(shared["draw"].values())
-    if len(draws) != len(plans) or max(draws) - min(draws) > DRAW_TOLERANCE_PS:
-        raise RuntimeError(f"workers disagree on amplifier 0 at code 0: {shared['draw']} ps")
+    if len(draws) != len(workers) or max(draws) - min(draws) > DRAW_TOLERANCE_PS:
+        raise RuntimeError(f"workers disagree on amplifier 0 at the middle code: {shared['draw']} ps")
     result.draw_check = draws
     result.cpu_seconds = sum(shared["cpu"].values())
     result.cycles = sum(shared["cycles"].values())
     result.points = sum(shared["points"].values())
     return result
+
+
+def tied_dt(readings, name, b):
+    # the difference of amplifier b at its own tap, or where it was not tied itself, the line
+    # through its readings from the nearest tied neighbours on either side
+    if (name, b, b) in readings:
+        return readings[(name, b, b)]
+    points = sorted((2 * (a - b), dt) for (segment, a, read), dt in readings.items() if segment == name and read == b)
+    below = [point for point in points if point[0] < 0]
+    above = [point for point in points if point[0] > 0]
+    if not below or not above:
+        raise ValueError(f"amplifier {b} has no reading on both sides in {name}: {points}")
+    (x0, y0), (x1, y1) = below[-1], above[0]
+    return y0 + (y1 - y0) * (0 - x0) / (x1 - x0)
 
 
 def convert(ramp, vdd):
@@ -240,14 +239,11 @@ def power_mw(ramp, vdd):
     return total
 
 
-def fold_separation(ramp, vdd, clearance=4.0):
-    # smallest |time difference| at a fine arbiter whose nearest transition is at least
-    # `clearance` LSB from the input: how firmly the folded edges stay apart away from a transition
+def ramp_margin(ramp, expected, vdd):
     data, timing, start, xs = ramp
-    least = float("inf")
-    for offset, x in enumerate(xs):
-        for bit in range(cv.FINE):
-            nearest = min(abs(x - cv.transition(k)) for k in range(1, 64) if (k - 1) % cv.FINE == bit)
-            if nearest / cv.LSB >= clearance:
-                least = min(least, abs(cv.arbiter_dt(data, timing, start + offset, bit, vdd)))
+    least = None
+    for bit in range(cv.FINE):
+        dts = [cv.arbiter_dt(data, timing, start + offset, bit, vdd) for offset in range(len(xs))]
+        value = foldgroup.fold_margin(xs, expected, dts, bit)
+        least = value if least is None else min(least, value)
     return least

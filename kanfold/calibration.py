@@ -3,26 +3,22 @@ import numbers
 
 import numpy as np
 
-MAGNITUDE_BITS = 6
-MAGNITUDE_MAX = (1 << MAGNITUDE_BITS) - 1
+CODE_BITS = 7
+CODE_MAX = (1 << CODE_BITS) - 1
+MIDDLE = 1 << (CODE_BITS - 1)
 
 
-def check_code(s, m):
-    for value in (s, m):
-        if not isinstance(value, numbers.Integral) or isinstance(value, (bool, np.bool_)):
-            raise ValueError(f"trim code entries must be integers: {s!r}, {m!r}")
-    if s not in (0, 1) or not 0 <= m <= MAGNITUDE_MAX:
-        raise ValueError(f"trim code out of range: s = {s}, m = {m}")
+def check_code(code):
+    if not isinstance(code, numbers.Integral) or isinstance(code, (bool, np.bool_)):
+        raise ValueError(f"trim code must be an integer: {code!r}")
+    if not 0 <= code <= CODE_MAX:
+        raise ValueError(f"trim code out of range: {code}")
+    return int(code)
 
 
-def signed(s, m):
-    check_code(s, m)
-    return m if s == 1 else -m
-
-
-def trim_bits(s, m):
-    check_code(s, m)
-    return [s] + [(m >> b) & 1 for b in range(MAGNITUDE_BITS - 1, -1, -1)]
+def trim_bits(code):
+    code = check_code(code)
+    return [(code >> bit) & 1 for bit in range(CODE_BITS - 1, -1, -1)]
 
 
 def decision(decide, code):
@@ -33,21 +29,27 @@ def decision(decide, code):
 
 
 def search(decide):
-    first = decision(decide, 0)
-    s = 1 if first else 0
-
-    # keep a bit while the sign stays on the side of code 0, so the result is truncated
-    m = 0
-    for b in range(MAGNITUDE_BITS - 1, -1, -1):
-        trial = m | (1 << b)
-        if decision(decide, signed(s, trial)) == first:
-            m = trial
-    return s, m
+    # keep a trial bit while the amplifier still reads above its transition, so the result
+    # is the last under-corrected code
+    code = 0
+    for bit in range(CODE_BITS - 1, -1, -1):
+        trial = code | (1 << bit)
+        if decision(decide, trial):
+            code = trial
+    return code
 
 
-def code_from_linear(dt0, step):
-    if not (math.isfinite(dt0) and math.isfinite(step)):
-        raise ValueError(f"non-finite input: dt0 = {dt0}, step = {step}")
+def code_from_line(dt, code, step):
+    # dt in ps at `code`; each code above it slows side a by `step`
+    if not all(math.isfinite(value) for value in (dt, step)):
+        raise ValueError(f"non-finite input: dt = {dt}, step = {step}")
     if step <= 0:
         raise ValueError(f"step must be positive: {step}")
-    return search(lambda code: dt0 - code * step > 0)
+    code = check_code(code)
+    return search(lambda trial: dt - (trial - code) * step > 0)
+
+
+def residual_codes(dt, step):
+    if not all(math.isfinite(value) for value in (dt, step)) or step <= 0:
+        raise ValueError(f"bad residual input: dt = {dt}, step = {step}")
+    return dt / step

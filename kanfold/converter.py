@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from itertools import accumulate
 from pathlib import Path
 
-from kanfold import measure
+from kanfold import calibration, measure
 
 ROOT = Path(__file__).resolve().parent.parent
 VCM = 1.1
@@ -19,7 +19,7 @@ PIN_LOAD = 10e-15
 LOGIC_DELAY = 0.3e-9
 INPUT_LEAD = 0.1e-9
 DT_LEVEL = 0.5
-MAX_STEP = "20p"
+MAX_STEP = "15p"
 
 
 def transition(k):
@@ -114,7 +114,7 @@ def deck(cycles, vdd, header, netlist, title, offsets=False):
     # so that neither disturbs the taps or the pins while the amplifiers decide.
     change = [0.0] + [timing.fall(i - 1) - INPUT_LEAD for i in range(1, n)]
     logic = [0.0] + [timing.fall(i - 1) + LOGIC_DELAY for i in range(1, n)]
-    lines = [title, f".include {header}", f".include {netlist}"]
+    lines = [title, f".include {header}", f".include {netlist}", ".options klu bypass=1"]
     for block in ("vtamp_array", "kanfold"):
         lines.append(f".include {ROOT / 'circuits' / (block + '.spice')}")
 
@@ -156,9 +156,9 @@ def deck(cycles, vdd, header, netlist, title, offsets=False):
         lines.append(f"r{name} {name}s {name} {LOGIC_OHMS}")
     lines.append("* trim codes, altered between passes")
     for a in range(AMPLIFIERS):
-        for bit in range(TRIM_BITS):
+        for bit, value in enumerate(calibration.trim_bits(calibration.MIDDLE)):
             pin = trim_pin(a, bit)
-            lines.append(f"v{pin} {pin}s 0 dc 0")
+            lines.append(f"v{pin} {pin}s 0 dc {value * vdd:.6g}")
             lines.append(f"r{pin} {pin}s {pin} {LOGIC_OHMS}")
 
     lines.append("")
@@ -174,14 +174,13 @@ def deck(cycles, vdd, header, netlist, title, offsets=False):
 
 
 def set_trims(session, codes, vdd, previous=None):
-    # codes maps amplifier to (sign, magnitude); only changed pins are altered
+    # codes maps amplifier to its offset-binary code; only changed pins are altered
     changed = 0
-    for a, (sign, magnitude) in codes.items():
-        bits = [sign] + [(magnitude >> b) & 1 for b in range(5, -1, -1)]
+    for a, code in codes.items():
+        bits = calibration.trim_bits(code)
         old = None
         if previous and a in previous:
-            old_sign, old_magnitude = previous[a]
-            old = [old_sign] + [(old_magnitude >> b) & 1 for b in range(5, -1, -1)]
+            old = calibration.trim_bits(previous[a])
         for bit, value in enumerate(bits):
             if old is None or old[bit] != value:
                 session.command(f"alter v{trim_pin(a, bit)} dc={value * vdd:.6g}")

@@ -1,12 +1,10 @@
 import fcntl
 import os
-import resource
 import subprocess
 import time
 from pathlib import Path
 
 DONE = "@@kanfold-done@@"
-INIT = Path(__file__).resolve().parent / "spice"
 FAILURES = ("error", "timestep too small", "singular matrix", "no convergence", "aborted")
 
 
@@ -69,10 +67,6 @@ class Session:
 
     def __init__(self, deck, log):
         self.log = open(log, "w")
-        self.started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-        # The converter sessions read the project's own start-up file: with ngbehavior=hsa a
-        # converter cycle took 30 s instead of 17 s, which outweighs the faster expansion.
-        environment = dict(os.environ, SPICE_USERINIT_DIR=str(INIT))
         self.process = subprocess.Popen(
             ["ngspice", "-p", str(deck)],
             stdin=subprocess.PIPE,
@@ -81,7 +75,6 @@ class Session:
             text=True,
             bufsize=1,
             cwd=Path(deck).parent,
-            env=environment,
         )
         self.command("set num_threads=1")
 
@@ -113,8 +106,12 @@ class Session:
         self.process.stdin.close()
         rest = self.process.stdout.read()
         self.log.write(rest)
-        code = self.process.wait()
+
+        # this session's own CPU time: several sessions of one bench end in the same process, so
+        # the children's total would count each earlier one again
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = code = os.waitstatus_to_exitcode(status)
         self.log.close()
         if code != 0:
             raise SimulationError(f"ngspice exited with {code} (see {self.log.name})")
-        return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - self.started
+        return usage.ru_utime + usage.ru_stime

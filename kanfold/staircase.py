@@ -2,8 +2,11 @@ import sys
 
 from kanfold import bench, calibration, converter as cv
 
+WORKERS = 2
+COARSE_STRIDE = 2
 BEYOND = ((-0.5, 0), (-0.41, 0))
 ABOVE = ((0.41, 63), (0.5, 63))
+FAST_PERIOD = 2.5e-9
 
 
 def ramp():
@@ -11,17 +14,67 @@ def ramp():
     return [x for x, _ in points], [code for _, code in points]
 
 
-def plans(with_400):
+def stages(with_400, workers=WORKERS):
     xs, _ = ramp()
-    half = len(xs) // 2
-    halves = (list(range(0, 16)), list(range(16, 32)))
-    result = []
-    for index, (amplifiers, part) in enumerate(zip(halves, (xs[:half], xs[half:]))):
-        ramps = [(f"ramp{index}", part, 4e-9)]
+    amplifiers = list(range(cv.AMPLIFIERS))
+    # the last amplifier closes the stride, so that every amplifier has a tie on either side
+    coarse = amplifiers[::COARSE_STRIDE] + [amplifiers[-1]]
+    size = -(-len(xs) // workers)
+    plans = []
+    for index in range(workers):
+        part = xs[index * size:(index + 1) * size]
+        mine = amplifiers[index * len(amplifiers) // workers:(index + 1) * len(amplifiers) // workers]
+        # one cycle at the first input lets the sampler settle after calibration mode
+        ramps = [bench.Segment(f"settle{index}", xs=part[:1]), bench.Segment(f"ramp{index}", xs=part)]
         if with_400:
-            ramps.append((f"fast{index}", part, 2.5e-9))
-        result.append(bench.Plan(amplifiers, ramps))
-    return result
+            ramps.append(bench.Segment(f"fast{index}", xs=part, period=FAST_PERIOD))
+        plans.append([
+            [bench.Segment("pass0", ties=coarse[index * len(coarse) // workers:(index + 1) * len(coarse) // workers],
+                           reach=COARSE_STRIDE - 1)],
+            [bench.Segment("probe", ties=mine)],
+            [bench.Segment("check", ties=mine)],
+            ramps,
+        ])
+    return plans
+
+
+class Rule:
+    """The calibration logic's rule applied to lines: the middle-code pass places every
+    amplifier near its code, and the code comes from the probe pass and the amplifier's own
+    step, so the line is anchored where the others already hold nearly their final codes."""
+
+    def __init__(self, steps):
+        self.steps = steps
+        self.probe = {}
+        self.final = {}
+
+    def __call__(self, stage, result):
+        if stage == 0:
+            for b in range(cv.AMPLIFIERS):
+                dt = bench.tied_dt(result.readings, "pass0", b)
+                self.probe[b] = calibration.code_from_line(dt, calibration.MIDDLE, self.steps[b])
+            return dict(self.probe)
+        if stage == 1:
+            for b in range(cv.AMPLIFIERS):
+                dt = result.readings[("probe", b, b)]
+                self.final[b] = calibration.code_from_line(dt, self.probe[b], self.steps[b])
+            return dict(self.final)
+        return dict(self.final)
+
+
+def residuals(result, rule):
+    values, moves = {}, {}
+    for b in range(cv.AMPLIFIERS):
+        step = rule.steps[b]
+        check = result.readings[("check", b, b)]
+        values[b] = calibration.residual_codes(check, step)
+        expected = result.readings[("probe", b, b)] - (rule.final[b] - rule.probe[b]) * step
+        moves[b] = check - expected
+    return values, moves
+
+
+def outside(values):
+    return sum(1 for value in values.values() if not 0 <= value < 1)
 
 
 def report(path, xs, expected, codes, words):
@@ -31,48 +84,64 @@ def report(path, xs, expected, codes, words):
             file.write(f"{x:+.5f} {ideal} {code} {word}\n")
 
 
-def main():
-    env = cv.environment()
-    vdd = env["vdd"]
-    with_400 = env["corner"] == "tt" and not env["seed"]
-    result = bench.calibrate_and_convert(env, plans(with_400))
-    xs, expected = ramp()
-
-    names = ["ramp0", "ramp1"]
+def join(result, names, vdd):
     codes, words = [], []
     for name in names:
         part, part_words = bench.convert(result.ramps[name], vdd)
         codes += part
         words += part_words
+    return codes, words
+
+
+def main():
+    env = cv.environment()
+    vdd = env["vdd"]
+    with_400 = env["corner"] == "tt" and not env["seed"]
+    steps, step_cpu, step_cycles = bench.own_steps(env)
+    rule = Rule(steps)
+    result = bench.calibrate(env, stages(with_400), rule)
+    xs, expected = ramp()
+
+    names = [f"ramp{index}" for index in range(WORKERS)]
+    codes, words = join(result, names, vdd)
     report(env["dir"] / "staircase_250.txt", xs, expected, codes, words)
     print(f"bad_codes = {bench.bad_codes(codes, expected)}")
     power = sum(bench.power_mw(result.ramps[name], vdd) for name in names) / len(names)
     print(f"power_mw = {power:.4f}")
     if with_400:
-        fast0, words_fast0 = bench.convert(result.ramps["fast0"], vdd)
-        fast1, words_fast1 = bench.convert(result.ramps["fast1"], vdd)
-        fast, words_fast = fast0 + fast1, words_fast0 + words_fast1
-        report(env["dir"] / "staircase_400.txt", xs, expected, fast, words_fast)
+        fast, fast_words = join(result, [f"fast{index}" for index in range(WORKERS)], vdd)
+        report(env["dir"] / "staircase_400.txt", xs, expected, fast, fast_words)
         print(f"bad_codes_400 = {bench.bad_codes(fast, expected)}")
 
-    separation = min(bench.fold_separation(result.ramps[name], vdd) for name in names)
-    print(f"fold_separation_min_ps = {separation:.3f}")
+    size = -(-len(xs) // WORKERS)
+    margins = [bench.ramp_margin(result.ramps[name], expected[index * size:(index + 1) * size], vdd)
+               for index, name in enumerate(names)]
+    print(f"fold_margin_ps = {min(margins):.3f}")
+    values, moves = residuals(result, rule)
+    print(f"trim_residual = {outside(values)}")
+    print(f"residual_min_codes = {min(values.values()):.3f}")
+    print(f"residual_max_codes = {max(values.values()):.3f}")
+    print(f"tied_move_max_ps = {max(abs(move) for move in moves.values()):.3f}")
     errors = [abs(code - ideal) for code, ideal in zip(codes, expected) if code is not None]
     print(f"code_error_max = {max(errors) if errors else -1}")
     print(f"unreadable_words = {codes.count(None)}")
-    print(f"untrimmed_dt_max_ps = {max(abs(v) for v in result.dt0.values()):.3f}")
-    print(f"probe_step_min_ps = {min(result.step.values()):.4f}")
-    print(f"probe_step_max_ps = {max(result.step.values()):.4f}")
-    magnitudes = [m for _, m in result.codes.values()]
-    print(f"trim_magnitude_max = {max(magnitudes)}")
-    print(f"cpu_s_per_conversion = {result.cpu_seconds / result.cycles:.3f}")
-    print(f"simulated_cycles = {result.cycles}")
+    untrimmed = [bench.tied_dt(result.readings, "pass0", b) for b in range(cv.AMPLIFIERS)]
+    print(f"untrimmed_dt_max_ps = {max(abs(value) for value in untrimmed):.3f}")
+    print(f"step_min_ps = {min(steps.values()):.4f}")
+    print(f"step_max_ps = {max(steps.values()):.4f}")
+    print(f"code_min = {min(rule.final.values())}")
+    print(f"code_max = {max(rule.final.values())}")
+    print(f"converter_cycles = {result.cycles}")
+    print(f"converter_cpu_s = {result.cpu_seconds:.1f}")
+    print(f"cpu_s_per_cycle = {result.cpu_seconds / result.cycles:.3f}")
     print(f"points_per_cycle = {result.points / result.cycles:.1f}")
+    print(f"step_deck_cycles = {step_cycles}")
+    print(f"step_deck_cpu_s = {step_cpu:.1f}")
     for a in range(cv.AMPLIFIERS):
-        sign, magnitude = result.codes[a]
-        print(f"code_a{a} = {calibration.signed(sign, magnitude)}")
-        print(f"dt0_ps_a{a} = {result.dt0[a]:.3f}")
-        print(f"step_ps_a{a} = {result.step[a]:.4f}")
+        print(f"code_a{a} = {rule.final[a]}")
+        print(f"probe_a{a} = {rule.probe[a]}")
+        print(f"residual_codes_a{a} = {values[a]:.3f}")
+        print(f"step_ps_a{a} = {steps[a]:.4f}")
     return 0
 
 

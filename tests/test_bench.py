@@ -18,19 +18,6 @@ def test_bad_codes_in_both_orders():
     assert bench.bad_codes([2, 3, 0], [2, 1, 0]) == 2
 
 
-def test_probe_code_sign_and_limits():
-    assert bench.probe_code(4.5) == (1, 10)
-    assert bench.probe_code(-4.5) == (0, 10)
-    assert bench.probe_code(0.1) == (1, bench.PROBE_LIMITS[0])
-    assert bench.probe_code(-400.0) == (0, bench.PROBE_LIMITS[1])
-
-
-def test_measured_step_follows_the_sign():
-    assert bench.measured_step(9.0, 0.0, (1, 20)) == pytest.approx(0.45)
-    assert bench.measured_step(-9.0, 0.0, (0, 20)) == pytest.approx(0.45)
-    assert bench.measured_step(9.0, 18.0, (1, 20)) == pytest.approx(-0.45)
-
-
 def test_fine_bit_and_polarity_of_each_segment():
     assert cv.fine_bit_of(0) == (0, 1)
     assert cv.fine_bit_of(8) == (0, -1)
@@ -58,38 +45,82 @@ def test_timing_of_mixed_periods():
     assert timing.stop() == pytest.approx(8.75e-9)
 
 
-def test_staircase_ramp_and_plans_cover_every_amplifier():
+def test_staircase_stages_cover_every_amplifier_and_code():
     xs, expected = staircase.ramp()
     assert len(xs) == 68 and expected[:3] == [0, 0, 0] and expected[-3:] == [63, 63, 63]
     for with_400 in (True, False):
-        plans = staircase.plans(with_400)
-        assert sorted(a for plan in plans for a in plan.amplifiers) == list(range(32))
-        assert sum(len(part) for plan in plans for name, part, period in plan.ramps if period == 4e-9) == 68
+        plans = staircase.stages(with_400)
+        for name in ("probe", "check"):
+            tied = sorted(a for plan in plans for stage in plan for segment in stage
+                          if segment.name == name for a in segment.ties)
+            assert tied == list(range(32))
+        ramps = [x for plan in plans for segment in plan[-1] if segment.name.startswith("ramp") for x in segment.xs]
+        assert ramps == xs
+        fast = [segment for plan in plans for segment in plan[-1] if segment.name.startswith("fast")]
+        assert bool(fast) == with_400
+
+
+def test_tied_dt_direct_and_between_neighbours():
+    readings = {("pass0", 4, 4): 7.0, ("pass0", 4, 5): -3.0, ("pass0", 8, 5): 21.0, ("pass0", 8, 8): 2.0}
+    assert bench.tied_dt(readings, "pass0", 4) == 7.0
+    # amplifier 5 read 2 LSB above (tie at 4) and 6 LSB below (tie at 8) its transition
+    assert bench.tied_dt(readings, "pass0", 5) == pytest.approx(-3.0 + 24.0 * 2 / 8)
+
+
+def test_tied_dt_needs_both_sides():
+    readings = {("pass0", 4, 5): -3.0, ("pass0", 4, 6): 1.0}
+    with pytest.raises(ValueError):
+        bench.tied_dt(readings, "pass0", 5)
+
+
+def test_staircase_rule_anchors_at_the_probe():
+    from kanfold import bench as b
+    steps = {a: 2.0 for a in range(32)}
+    rule = staircase.Rule(steps)
+    result = b.Result()
+    for a in range(32):
+        result.readings[("pass0", a, a)] = 21.0 if a % 2 else -21.0
+    probe = rule(0, result)
+    assert probe[1] == 74 and probe[0] == 53
+    for a in range(32):
+        result.readings[("probe", a, a)] = 3.0
+    final = rule(1, result)
+    assert final[1] == 75 and final[0] == 54
+    assert rule(2, result) == final
+
+
+def test_residuals_count_both_ends():
+    assert staircase.outside({0: 0.0, 1: 0.99, 2: 0.5}) == 0
+    assert staircase.outside({0: -0.01, 1: 0.5}) == 1
+    assert staircase.outside({0: 1.0, 1: 1.5, 2: 0.2}) == 2
 
 
 def test_path_fit_known_line():
-    # dt = 3.5 ps per LSB around a transition shifted by +0.4 LSB
-    b = 10
-    table = {}
-    for a in (b - 1, b, b + 1):
-        distance = (cv.amplifier_transition(a) - cv.amplifier_transition(b)) / cv.LSB
-        table[(a, b)] = 3.5 * (distance - 0.4)
-    offset, gain = linearity.path_fit(table, b)
+    # 3.5 ps per LSB around a transition 0.4 LSB above T_k
+    a = 10
+    samples = [(cv.amplifier_transition(a) + d * cv.LSB, 3.5 * (d - 0.4)) for d in (-1, 3)]
+    offset, slope = linearity.path_fit(samples, a)
     assert offset == pytest.approx(0.4)
-    assert gain == pytest.approx(3.5 / 12.5)
-
-
-def test_path_fit_sign_of_the_offset():
-    b = 10
-    table = {(a, b): 3.5 * ((cv.amplifier_transition(a) - cv.amplifier_transition(b)) / cv.LSB + 0.4)
-             for a in (b - 1, b, b + 1)}
-    offset, _ = linearity.path_fit(table, b)
-    assert offset == pytest.approx(-0.4)
+    assert slope == pytest.approx(3.5 / cv.LSB)
+    samples = [(cv.amplifier_transition(a) + d * cv.LSB, 3.5 * (d + 0.4)) for d in (-3, 1)]
+    assert linearity.path_fit(samples, a)[0] == pytest.approx(-0.4)
 
 
 def test_path_fit_needs_two_points():
     with pytest.raises(ValueError):
-        linearity.path_fit({(3, 3): 1.0}, 3)
+        linearity.path_fit([(cv.amplifier_transition(3), 1.0)], 3)
+
+
+def test_linearity_inputs_reach_every_amplifier_on_both_sides():
+    for a in range(32):
+        sides = [x - cv.amplifier_transition(a) for x in linearity.INPUTS if a in linearity.near(x)]
+        assert min(sides) < 0 < max(sides)
+
+
+def test_margin_codes_in_the_direction_of_the_rule():
+    assert linearity.margin_codes(10.0, 2.0) == pytest.approx(58.0)
+    assert linearity.margin_codes(-10.0, 2.0) == pytest.approx(59.0)
+    assert linearity.margin_codes(140.0, 2.0) < 0
 
 
 def edges(rise_a, rise_b, period=4e-9):
@@ -150,3 +181,22 @@ def test_convert_marks_a_garbled_word():
     data, timing = held_data(words)
     codes, text = bench.convert((data, timing, 0, [0.0]), 1.8)
     assert codes == [None] and len(text) == 1
+
+
+class Commands:
+    def __init__(self):
+        self.lines = []
+
+    def command(self, text):
+        self.lines.append(text)
+
+
+def test_timing_offsets_move_the_input_by_the_shift():
+    from kanfold import timing
+    text, _ = cv.deck([cv.Cycle(x=0.0)] * 2, 1.8, "header", "netlist", "title", offsets=True)
+    assert "voffp inps inpo dc 0" in text and "rinp inpo vinp 50" in text
+    session = Commands()
+    timing.shift_inputs(session, 0.01)
+    # vinp = inps - voffp and vinn = inns - voffn, so x rises by -2 voffp
+    values = {line.split()[1]: float(line.split("dc=")[1]) for line in session.lines}
+    assert -values["voffp"] + values["voffn"] == pytest.approx(0.01)

@@ -3,81 +3,70 @@ import math
 import numpy as np
 import pytest
 
-from kanfold.calibration import code_from_linear, search, signed, trim_bits
+from kanfold.calibration import MIDDLE, code_from_line, residual_codes, search, trim_bits
 
 
-@pytest.mark.parametrize("dt0, expected", [
-    (10.4, (1, 10)),
-    (-10.4, (0, 10)),
-    (9.99, (1, 9)),
-    (100.0, (1, 63)),
-    (-100.0, (0, 63)),
-    (0.4, (1, 0)),
+@pytest.mark.parametrize("dt, expected", [
+    (10.4, 74),
+    (-10.4, 53),
+    (9.99, 73),
+    (0.4, 64),
+    (-0.4, 63),
+    (200.0, 127),
+    (-200.0, 0),
 ])
-def test_known_codes(dt0, expected):
-    assert code_from_linear(dt0, 1.0) == expected
+def test_known_codes(dt, expected):
+    assert code_from_line(dt, MIDDLE, 1.0) == expected
 
 
 def test_ties_stay_under_corrected():
-    # dt = 0 at the trial code is not on the positive side, so the bit is dropped
-    assert code_from_linear(10.0, 1.0) == (1, 9)
-    assert code_from_linear(-10.0, 1.0) == (0, 10)
-    assert code_from_linear(0.0, 1.0) == (0, 0)
+    # dt = 0 at a trial code is not above, so the bit is dropped
+    assert code_from_line(10.0, MIDDLE, 1.0) == 73
+    assert code_from_line(0.0, MIDDLE, 1.0) == 63
 
 
-def test_step_scales_the_code():
-    assert code_from_linear(10.4, 2.0) == (1, 5)
-    assert code_from_linear(10.4, 0.5) == (1, 20)
+def test_reference_code_and_step():
+    assert code_from_line(10.4, 80, 1.0) == 90
+    assert code_from_line(10.4, 80, 2.0) == 85
+    assert code_from_line(-10.4, 80, 0.5) == 59
 
 
-def test_residual_sweep():
+def test_residual_sweep_in_both_directions():
     step = 0.7
-    for dt0 in np.arange(-50.0, 50.0, 0.0131):
-        if abs(dt0 / step - round(dt0 / step)) < 1e-6:
-            continue
-        s, m = code_from_linear(dt0, step)
-        residual = dt0 - signed(s, m) * step
-        assert m == min(63, math.floor(abs(dt0) / step))
-        if m < 63:
-            assert 0 <= math.copysign(1, dt0) * residual < step
-        else:
-            assert math.copysign(1, dt0) * residual >= 0
+    for dt in np.arange(-40.0, 40.0, 0.0131):
+        code = code_from_line(dt, MIDDLE, step)
+        residual = dt - (code - MIDDLE) * step
+        assert 0 < residual <= step + 1e-12
+        assert residual_codes(residual, step) == pytest.approx(residual / step)
 
 
-def test_trial_codes_and_decision_count():
+def test_trial_codes():
     codes = []
 
     def decide(code):
         codes.append(code)
-        return 10.4 - code > 0
+        return 74.4 - code > 0
 
-    assert search(decide) == (1, 10)
-    assert codes == [0, 32, 16, 8, 12, 10, 11]
+    assert search(decide) == 74
+    assert codes == [64, 96, 80, 72, 76, 74, 75]
 
 
-def test_table_of_dt_per_code():
+def test_a_bank_that_is_not_monotonic():
     # bit 4 weighs less than bits 3 to 0 together, so dt is not monotonic in the code
-    weights = {5: 30.0, 4: 14.0, 3: 8.0, 2: 4.5, 1: 2.0, 0: 1.2}
+    weights = {6: 60.0, 5: 30.0, 4: 14.0, 3: 8.0, 2: 4.5, 1: 2.0, 0: 1.2}
 
-    def table(dt0):
-        dt = {}
-        for m in range(64):
-            shift = sum(weight for bit, weight in weights.items() if m >> bit & 1)
-            dt[m] = dt0 - shift
-            dt[-m] = dt0 + shift
-        return dt
+    def dt_of(code, dt0):
+        return dt0 - sum(weight for bit, weight in weights.items() if code >> bit & 1)
 
     for dt0, expected, trials in [
-        (15.0, (1, 16), [0, 32, 16, 24, 20, 18, 17]),
-        (-15.0, (0, 16), [0, -32, -16, -24, -20, -18, -17]),
-        (25.5, (1, 27), [0, 32, 16, 24, 28, 26, 27]),
+        (75.0, 80, [64, 96, 80, 88, 84, 82, 81]),
+        (45.0, 48, [64, 32, 48, 56, 52, 50, 49]),
     ]:
-        dt = table(dt0)
         codes = []
 
         def decide(code):
             codes.append(code)
-            return bool(dt[code] > 0)
+            return bool(dt_of(code, dt0) > 0)
 
         assert search(decide) == expected
         assert codes == trials
@@ -90,31 +79,35 @@ def test_decide_must_answer_with_a_boolean():
         search(lambda code: 1)
 
 
-@pytest.mark.parametrize("dt0, step", [
-    (10.0, 0.0),
-    (10.0, -1.0),
-    (math.nan, 1.0),
-    (math.inf, 1.0),
-    (10.0, math.nan),
-    (10.0, math.inf),
+@pytest.mark.parametrize("dt, code, step", [
+    (10.0, MIDDLE, 0.0),
+    (10.0, MIDDLE, -1.0),
+    (math.nan, MIDDLE, 1.0),
+    (math.inf, MIDDLE, 1.0),
+    (10.0, MIDDLE, math.nan),
+    (10.0, 128, 1.0),
+    (10.0, -1, 1.0),
+    (10.0, 64.0, 1.0),
 ])
-def test_bad_linear_inputs(dt0, step):
+def test_bad_line_inputs(dt, code, step):
     with pytest.raises(ValueError):
-        code_from_linear(dt0, step)
+        code_from_line(dt, code, step)
 
 
-def test_signed_and_pins():
-    assert signed(1, 10) == 10
-    assert signed(0, 10) == -10
-    assert trim_bits(1, 10) == [1, 0, 0, 1, 0, 1, 0]
-    assert trim_bits(1, 32) == [1, 1, 0, 0, 0, 0, 0]
-    assert trim_bits(0, 1) == [0, 0, 0, 0, 0, 0, 1]
-    assert trim_bits(0, 63) == [0, 1, 1, 1, 1, 1, 1]
+def test_pins_most_significant_first():
+    assert trim_bits(64) == [1, 0, 0, 0, 0, 0, 0]
+    assert trim_bits(1) == [0, 0, 0, 0, 0, 0, 1]
+    assert trim_bits(74) == [1, 0, 0, 1, 0, 1, 0]
+    assert trim_bits(127) == [1] * 7
 
 
-@pytest.mark.parametrize("s, m", [(2, 0), (-1, 0), (1, 64), (1, -1), (1, 2.0)])
-def test_bad_codes_raise(s, m):
+@pytest.mark.parametrize("code", [-1, 128, 2.0, True])
+def test_bad_codes_raise(code):
     with pytest.raises(ValueError):
-        signed(s, m)
+        trim_bits(code)
+
+
+@pytest.mark.parametrize("dt, step", [(1.0, 0.0), (math.nan, 1.0), (1.0, -2.0)])
+def test_bad_residual_inputs(dt, step):
     with pytest.raises(ValueError):
-        trim_bits(s, m)
+        residual_codes(dt, step)

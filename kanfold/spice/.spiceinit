@@ -1,2 +1,0 @@
-set num_threads=1
-set ng_nomodcheck

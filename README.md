@@ -2,12 +2,14 @@
 
 kanfold is a 6-bit, 250 MS/s time-based folding flash ADC for one I or Q channel of a direct-conversion
 receiver, on SKY130 at 1.71 to 1.89 V and -40 to 85 C. Thirty-two precharged dynamic amplifiers turn the
-difference between the sampled input and their ladder taps into the time difference of two falling edges.
-NOR and NAND gates fold those edges by four, gate-weighted inverters interpolate between neighbouring folded
-pairs, and 19 NAND arbiters with clock-gated hold latches deliver 16 fine and 3 coarse bits. At power-up the
-calibration logic ties the sampler's input to each amplifier's taps in turn and trims the amplifier with a
-binary MIM bank on its output nodes. This is the first cut: every block is transistors, nothing is drawn
-yet, and the calibration logic and the real-number model are not built.
+difference between the sampled input and their ladder taps into the time difference of two falling edges,
+and a two-inverter squarer on each output sharpens those edges. NOR and NAND gates fold the squared edges by
+four, gate-weighted inverters interpolate between neighbouring folded pairs, and 19 NAND arbiters with
+clock-gated hold latches deliver 16 fine and 3 coarse bits. At power-up the calibration logic ties the
+sampler's input to each amplifier's taps in turn and trims the amplifier with a constant-load MIM bank on
+its output nodes. Every analog block is transistors and nothing is drawn yet. The calibration logic is
+SystemVerilog with its own bench; the real-number model, the logic's flow and its co-simulation are not
+built.
 
 ```
  vinp,vinn -50R-> iso gate -> sampling gate -> holdp,holdn -> 32 vtamp -> 64 falling edges -> folding -> 16 fine pairs -> 16 arbiters -> fine[15:0]
