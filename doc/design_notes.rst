@@ -217,3 +217,23 @@ from the bench source to the pin resistor, so the pin sees the source less the o
 applied the fitted shift with the opposite sign, twice the shift away from the transition (29 mV at
 T1). The sign is fixed and a unit test holds it. The zero is also refitted over +-1 LSB before the
 toggles, because the first fit spans 12 LSB.
+
+CPU time counted more than once
+-------------------------------
+
+The first staircase run of this cut printed 60 CPU seconds a cycle, against 25 to 28 s for the same
+deck run alone while other runs shared the machine. Each worker took its CPU time as the growth of
+the children's total while its session ran, and sessions of one bench end in the same process, so a
+worker that closed later also counted every session that had closed before it. The first cut's
+figures of 25 to 33 s a cycle carried the same error. Each session now reads its own CPU time when it
+ends (``os.wait4``).
+
+Residual of a single amplifier above one step
+---------------------------------------------
+
+With the middle-code pass tied at every fourth amplifier, the first staircase run of this cut (tt)
+placed the probe codes up to 11 codes from the final ones, and one amplifier's check-pass residual
+came out at 1.24 steps, the others between 0.05 and 0.99. The probe then leaves the others farther
+from their final codes than the rule assumes, and the coupling through the hold nodes moved tied
+amplifiers by up to 1.0 ps between the probe and check passes. The middle-code pass now ties every
+second amplifier and reads the ones between at 2 LSB either side.

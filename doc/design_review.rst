@@ -57,10 +57,9 @@ that runs in every CI run; the others are make targets whose results are recorde
    * - R6
      - The simulation budget did not close (260 to 310 core-minutes).
      - major
-     - One ngspice process per worker in pipe mode, expanded once; one code-0 pass and one probe
-       pass; two to four workers per run. The CPU seconds per conversion are printed by every
-       converter bench.
-     - CI run time and cpu_s_per_conversion recorded in the README
+     - One ngspice process per worker in pipe mode, expanded once; a middle-code, a probe and a
+       check pass; two workers per run. Every converter bench prints its cycles and CPU seconds.
+     - CI run time recorded in the README; ci_budget in the pending list while it does not hold
    * - R7
      - Both nodes swing fully every cycle; a fixed bank load breaks the power row.
      - major
@@ -124,8 +123,9 @@ that runs in every CI run; the others are make targets whose results are recorde
    * - R12
      - CI does not fit a two-core machine (about 700 core-minutes).
      - serious
-     - Path bench on 17 pin inputs a pass, tied passes of 9, 32 and 32 cycles that also read the
-       neighbours, the ceiling by measurement. The measured total is in the README.
+     - Path bench on 17 pin inputs a pass, tied passes of 17, 32 and 32 cycles whose middle-code
+       pass also reads the neighbours, the ceiling by measurement. The measured total is in the
+       README.
      - README CI figures; ci_budget in the pending list while it does not hold
    * - R13
      - Codes from the nominal step overshoot, because tied amplifiers moved about 1 ps a code.

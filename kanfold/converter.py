@@ -20,6 +20,7 @@ LOGIC_DELAY = 0.3e-9
 INPUT_LEAD = 0.1e-9
 DT_LEVEL = 0.5
 MAX_STEP = "15p"
+PRINT_STEP = "1n"
 
 
 def transition(k):
@@ -195,7 +196,9 @@ def run_until(session, t, stop, saves, data_path, started):
     if started:
         session.command("resume")
     else:
-        session.command(f"tran {MAX_STEP} {stop:.6g}")
+        # The print step sizes ngspice's first allocation of every vector, so it stays coarse and the
+        # ceiling is given on its own: 15 ps there took 4.1 GB a session against 2.6 GB.
+        session.command(f"tran {PRINT_STEP} {stop:.6g} 0 {MAX_STEP}")
     # a file left by an earlier stop must never be read as this one's
     Path(data_path).unlink(missing_ok=True)
     session.command(f"wrdata {data_path} " + " ".join(saves))

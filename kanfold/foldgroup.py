@@ -111,7 +111,7 @@ def deck(group, cycles, vdd, header, netlist, title, max_step):
             lines.append(f"c{out} {out} 0 {LOAD}")
 
     lines += ["", ".control", "set wr_singlescale", "save " + " ".join(SAVES)]
-    lines.append(f"tran 10p {timing.stop():.6g} 0 {max_step}")
+    lines.append(f"tran {cv.PRINT_STEP} {timing.stop():.6g} 0 {max_step}")
     lines.append("wrdata fold_group.data " + " ".join(SAVES))
     lines.append("quit")
     lines.append(".endc")

@@ -8,7 +8,7 @@ DONE = "@@kanfold-done@@"
 FAILURES = ("error", "timestep too small", "singular matrix", "no convergence", "aborted")
 
 
-SESSION_GIB = 2.8
+SESSION_GIB = 3.0
 SLOT_FOLDER = Path("/tmp/kanfold-ngspice-slots")
 
 
@@ -17,7 +17,7 @@ class SimulationError(RuntimeError):
 
 
 def slot_count():
-    # Each converter session holds about 2.5 GB, and signoff starts every bench run at once, so the
+    # Each converter session holds about 2.6 GB, and signoff starts every bench run at once, so the
     # number of sessions on the machine is bounded by its memory as well as its cores.
     with open("/proc/meminfo") as file:
         total_kib = int(next(line for line in file if line.startswith("MemTotal")).split()[1])

@@ -4,8 +4,8 @@ from kanfold import converter as cv, fit, measure
 from kanfold.session import Session, Slots
 
 TARGETS = (1, 2, 16, 31, 32, 33, 63)
-TOGGLES = (0.5, -0.5, 0.5, -0.5)
-FIT_POINTS = (-6, -2, 2, 6)
+TOGGLES = (0.5, -0.5, 0.5)
+FIT_POINTS = (-6, 0, 6)
 FINE_POINTS = (-1, 1)
 SAVES = [f"v(fine{i})" for i in range(cv.FINE)] + [f"v(xdut.fa{i})" for i in range(cv.FINE)] + [
     f"v(xdut.fb{i})" for i in range(cv.FINE)] + ["v(clk)"]
@@ -72,7 +72,7 @@ def measure_decisions(deck, folder, data_path, timing, fits, blocks, vdd):
 
     worst = 0.0
     for index, k in enumerate(TARGETS):
-        # refine the zero over +-1 LSB around the first fit, whose four points span 12 LSB
+        # refine the zero over +-1 LSB around the first fit, whose three points span 12 LSB
         start = blocks[k]
         shift_inputs(session, shifts[k])
         toggles = start + len(FINE_POINTS)

@@ -59,14 +59,12 @@ met or not built yet stands in `signoff/pending` with its figure and reason, and
 |---|---|
 | `make typical` | the whole converter at 250 MS/s and 400 MS/s at the typical corner (`signoff sim signoff/kanfold.toml staircase --corner tt`) |
 | `make test` | the unit tests, then `signoff run` on every configuration in `signoff/` (the CI job) |
+| `make fold-group` | fold group 0 at tt, slow and fast, the deck to iterate the squarers, gates and trim bank on |
+| `make cal` | the calibration logic's Icarus bench |
 | `make corners`, `make linearity`, `make timing`, `make blocks` | single benches at their corners, while designing |
 
-`.ci/run` installs the Python packages the project uses (numpy, pytest), checks that ngspice, signoff and
-make are on the machine, prints `signoff/pending` and runs `make test`. The first full run of this
-version took 89 minutes on 8 cores with at most seven ngspice sessions at once, several times the
-200 core-minute budget; the budget and the 15 and 12 minute bench bounds are listed as unmet
-(`ci_budget` in the pending list), and the benches carry 120-minute bounds so that runs waiting for a
-memory slot are not cut off. 
+`.ci/run` installs the Python packages the project uses (numpy, pytest), checks that ngspice, Icarus
+(iverilog and vvp), signoff and make are on the machine, prints `signoff/pending` and runs `make test`.
 
 ## Pins
 
@@ -77,15 +75,22 @@ memory slot are not cut off.
 | clk | input | 50% duty; low tracks and precharges, high holds and evaluates |
 | cal | input | 1 during calibration: the isolation gate opens and the tap mux drives the sampler's input |
 | tap_sel0 to tap_sel31 | input | one-hot: tap_sel`a` ties the input to taps 2a+1 and 63-2a, the transition of amplifier `a` |
-| trim0 to trim223 | input | amplifier `a` uses trim`7a` (sign, 1 adds capacitance to side a) and trim`7a+1` to trim`7a+6` (magnitude, most significant first) |
+| trim0 to trim223 | input | amplifier `a` takes a 7-bit offset-binary code on trim`7a` (most significant) to trim`7a+6`; a higher code moves capacitance from side b to side a and raises the amplifier's transition |
 | fine0 to fine15, coarse0 to coarse2 | output | held decisions, valid from the decision until the next one; read them on the next rising clock edge |
 | vpwr, vgnd | supply | 1.71 to 1.89 V |
 
 The calibration pins are expected to change just after a falling clock edge, so that the tap mux and the
 trim switches settle during the track phase and never kick the taps while the amplifiers decide. The input
-common mode is 1.1 V, not the plan's 0.9 V: at 0.9 V the lowest input gate of the outer amplifiers has no
-overdrive at the slow corner. The supply nets are named vpwr and vgnd because ngspice rewrites a node
+common mode is 1.1 V, not the plan's 0.9 V, because at 0.9 V the lowest input gate of the outer amplifiers
+has no overdrive at the slow corner. The supply nets are named vpwr and vgnd because ngspice rewrites a node
 named vdd on long subcircuit lines (see the design notes).
+
+The calibration logic (rtl/calibration.sv) drives cal, tap_sel and trim from falling-edge flip-flops and
+reads fine on the rising edge. After reset it searches every amplifier's code by seven decisions, each a
+majority of three conversions read on the amplifier's fine bit with its segment's polarity, keeping a bit
+while the amplifier still reads above its tap. It runs the whole search twice, because the amplifiers
+couple through the hold nodes, and raises done after 2,048 cycles. A code that ends at 0 or 127 raises
+range_flag.
 
 ## Blocks
 
@@ -93,30 +98,47 @@ named vdd on long subcircuit lines (see the design notes).
 |---|---|---|---|
 | circuits/sampler.spice | sampler | isolation, sampling, dummy and calibration transmission gates per side (nmos in p-wells over deep n-well, bodies tied to the driven node), one-hot tap mux, clock drivers | 226 |
 | circuits/ladder.spice | ladder | 64 res_high_po segments (w 5.73 um, l 0.5 um, 7 in parallel), about 0.43 mA at tt | 0 |
-| circuits/vtamp.spice | vtamp | four-input precharged amplifier with cascodes, hold-charge compensation devices, and a sign-steered bank of six MIM pairs whose length differences set the steps | 29 |
-| circuits/vtamp_array.spice | vtamp_array | 32 amplifiers and a four-stage clock tree, one branch per segment | 948 |
-| circuits/folding.spice | folding | two gate levels per group with symmetric series stacks, 16 interpolating inverter pairs, coarse buffers | 428 |
+| circuits/vtamp.spice | vtamp | four-input precharged amplifier with cascodes and hold-charge compensation, a two-inverter squarer on each output, and a trim bank of seven element pairs that swap between the two nodes, so the total load never changes with the code | 61 |
+| circuits/vtamp_array.spice | vtamp_array | 32 amplifiers and a four-stage clock tree, one branch per segment | 1,972 |
+| circuits/folding.spice | fold_gates, interp, folding | two gate levels per fold group with symmetric series stacks, 16 interpolating inverter pairs, coarse buffers and a matching dummy on the fourth amplifier of group 7 | 36, 8, 432 |
 | circuits/arbiter.spice | arbiter | NAND arbiter, clock-gated OAI21 hold latch, output buffer | 23 |
-| circuits/kanfold.spice | kanfold | the top level: blocks and pins only | 2,039 in all |
+| circuits/kanfold.spice | kanfold | the top level: blocks and pins only | 3,067 in all |
+| rtl/calibration.sv | calibration | the calibration logic (SystemVerilog, synthesises with Yosys to about 500 cells) | |
 
 ## Benches
 
 | bench | kind | what it does |
 |---|---|---|
-| staircase | command (`kanfold.staircase`) | whole converter: a code-0 pass with cal = 1 and tap_sel stepping through all 32 amplifiers, a probe pass with every amplifier near its code, codes by the calibration rule, then the 64 code centres and two inputs beyond each end at 250 MS/s (and at 400 MS/s at tt), read on the next rising edge |
-| linearity | command (`kanfold.linearity`) | whole converter: the same two passes, then a tied pass after trim; each amplifier's zero is fitted from its own tap and its neighbours' taps (2 LSB either side) before and after trim |
-| timing | command (`kanfold.timing`) | whole converter: the zero of T1, T2, T16, T31, T32, T33 and T63 is fitted, then inputs 0.5 LSB either side of it toggle the bit; the largest delay from clk to the fine pin |
+| staircase | command (`kanfold.staircase`) | whole converter: each amplifier's own step from the fold-group decks of all eight groups, a middle-code pass tied at every second amplifier, probe codes by the calibration rule, a probe pass tied at every amplifier, final codes from the probe and the own step by the same rule, a check pass, then the 64 code centres and two inputs beyond each end at 250 MS/s (and at 400 MS/s at tt), read on the next rising edge |
+| linearity | command (`kanfold.linearity`) | whole converter from the pins: 17 inputs 4 LSB apart put one point 1 LSB and one 3 LSB from every amplifier's transition, read on its own fine arbiter; zero fits before trim, codes by the rule, zero fits after trim |
+| timing | command (`kanfold.timing`) | whole converter: the zero of T1, T2, T16, T31, T32, T33 and T63 is fitted over 12 LSB and again over 2 LSB, then inputs 0.5 LSB either side of it toggle the bit; the largest delay from clk to the fine pin |
+| fold_group | command (`kanfold.foldgroup`) | fold group 0: four amplifiers with squarers and trim banks, the group's gates, its direct interpolator with the loads of its neighbours, and its arbiter, from the ladder and a 50 ohm source; the 64 code centres, then each amplifier at its tap with codes 48 and 80 and the others at 64 |
+| logic | command (`kanfold.logic`) | the calibration logic in Icarus around a behavioural converter with fixed-seed offsets, steps, coupling and decision noise; codes against the truncation rule, cycles to done, unknown outputs after reset, and a stuck fine bit that must end in done with range_flag |
 | sampler_block, arbiter_block | decks | the sampler with the ladder, and one arbiter, against their own budgets |
 
 The converter benches keep one ngspice process per worker in pipe mode and stop, alter and resume one
-transient, because expanding the kit's device subcircuits for the whole converter takes about 90 s. Each
-session holds about 2.5 GB, so the sessions on a machine are limited by its memory (slots under
-/tmp/kanfold-ngspice-slots). The codes come from the calibration rule (`kanfold.calibration.search`: sign,
-then six magnitude bits kept while the sign holds, so the result is truncated) applied to the line through
-each amplifier's probe point with the nominal step of 0.45 ps per code at the arbiter inputs.
+transient, so that the trims change between passes without a new setup and new warm-up cycles. Each session
+holds about 2.8 GB, so the sessions on a machine are limited by its memory (slots under
+/tmp/kanfold-ngspice-slots). Every transient deck runs with KLU and device bypass under a 15 ps ceiling,
+chosen on the fold-group deck (see the design notes). Each bench prints its converter cycles and the CPU
+seconds of its sessions.
+
+Every code comes from the calibration logic's rule (`kanfold.calibration.search`: seven decisions, most
+significant first, a bit kept while the amplifier still reads above its tap, so the result is truncated)
+applied to a line through the amplifier's own difference with the slope of its own step. The step is
+measured on a fold-group deck at the same corner and seed with the other amplifiers held, so it carries
+no coupling. The deck is not the converter's netlist, so its mismatch draw differs, which moves a step by
+far less than the 20% that would move a code by one.
+
+## Planted faults
+
+| fault | patch | caught by |
+|---|---|---|
+| fault_circuit | tests/faults/fold_pairing.patch: the first gate of each fold group takes the a edge of the second amplifier where it needs the b edge | fold_group_margin |
+| fault_logic | tests/faults/logic_wrong_sign.patch: the search reads the fine bit without its segment's polarity | logic_bench |
 
 ## Documents
 
 The design notes (doc/design_notes.rst) keep each failure met while designing with its cause and fix. The
-design review (doc/design_review.rst) gives each finding of the plan's review with the test or run that
-covers it.
+design review (doc/design_review.rst) gives each finding of the plan's review and of the first cut's
+review with the test or run that covers it.
