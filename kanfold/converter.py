@@ -190,7 +190,9 @@ def set_trims(session, codes, vdd, previous=None):
 
 
 def run_until(session, t, stop, saves, data_path, started):
+    # delete all removes the save list too, and a transient started without one keeps every node
     session.command("delete all")
+    session.command("save " + " ".join(saves))
     if t < stop:
         session.command(f"stop when time > {t:.6g}")
     if started:

@@ -8,7 +8,7 @@ DONE = "@@kanfold-done@@"
 FAILURES = ("error", "timestep too small", "singular matrix", "no convergence", "aborted")
 
 
-SESSION_GIB = 3.0
+SESSION_GIB = 2.9
 SLOT_FOLDER = Path("/tmp/kanfold-ngspice-slots")
 
 
