@@ -237,3 +237,16 @@ came out at 1.24 steps, the others between 0.05 and 0.99. The probe then leaves 
 from their final codes than the rule assumes, and the coupling through the hold nodes moved tied
 amplifiers by up to 1.0 ps between the probe and check passes. The middle-code pass now ties every
 second amplifier and reads the ones between at 2 LSB either side.
+
+Converter sessions kept every node
+----------------------------------
+
+The first CI run of this cut lost two staircase runs to the kernel's out-of-memory killer: the
+converter sessions grew from 2.5 GB to 4.3 GB over 45 cycles. The benches delete the last stop
+condition with ``delete all`` before each stop, and in ngspice that also deletes the save list, so
+the transient started without one and stored every node of the converter at every time point. A
+fold-group session in pipe mode grew by 8.7 kB a time point with and without its save command, and by
+nothing once the save list was given again after ``delete all``. The benches now give it there, and a
+converter session stays at 2.5 GB (tt, three cycles). Giving the transient a print step of 1 ns
+instead of 15 ps, with the 15 ps ceiling as its own argument, also keeps ngspice from sizing its
+first allocation for every node by the print step.

@@ -2,7 +2,7 @@ import sys
 
 from kanfold import bench, calibration, converter as cv, fit
 
-WORKERS = 2
+WORKERS = 1
 MV_PER_LSB = cv.LSB * 1000
 REACH_LSB = 3
 

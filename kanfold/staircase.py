@@ -3,7 +3,7 @@ import sys
 from kanfold import bench, calibration, converter as cv
 
 WORKERS = 2
-COARSE_STRIDE = 2
+COARSE_STRIDE = 4
 BEYOND = ((-0.5, 0), (-0.41, 0))
 ABOVE = ((0.41, 63), (0.5, 63))
 FAST_PERIOD = 2.5e-9
@@ -32,7 +32,6 @@ def stages(with_400, workers=WORKERS):
             [bench.Segment("pass0", ties=coarse[index * len(coarse) // workers:(index + 1) * len(coarse) // workers],
                            reach=COARSE_STRIDE - 1)],
             [bench.Segment("probe", ties=mine)],
-            [bench.Segment("check", ties=mine)],
             ramps,
         ])
     return plans
@@ -62,11 +61,25 @@ class Rule:
         return dict(self.final)
 
 
-def residuals(result, rule):
+def ramp_dt(result, a, vdd):
+    # the amplifier's difference at its transition, halfway between the two code centres around it
+    centres = (cv.code_centre(2 * a), cv.code_centre(2 * a + 1))
+    for name, (data, timing, start, xs) in result.ramps.items():
+        if not name.startswith("ramp"):
+            continue
+        found = [offset for centre in centres for offset, x in enumerate(xs) if abs(x - centre) < 1e-9]
+        if len(found) == 2:
+            low, high = (bench.amplifier_dt(data, timing, start + offset, a, vdd) for offset in found)
+            return (low + high) / 2
+    raise ValueError(f"no ramp holds both code centres around amplifier {a}")
+
+
+def residuals(result, rule, vdd):
+    # the check runs on the 250 MS/s ramp through the pins, after the rule has set every code
     values, moves = {}, {}
     for b in range(cv.AMPLIFIERS):
         step = rule.steps[b]
-        check = result.readings[("check", b, b)]
+        check = ramp_dt(result, b, vdd)
         values[b] = calibration.residual_codes(check, step)
         expected = result.readings[("probe", b, b)] - (rule.final[b] - rule.probe[b]) * step
         moves[b] = check - expected
@@ -117,7 +130,7 @@ def main():
     margins = [bench.ramp_margin(result.ramps[name], expected[index * size:(index + 1) * size], vdd)
                for index, name in enumerate(names)]
     print(f"fold_margin_ps = {min(margins):.3f}")
-    values, moves = residuals(result, rule)
+    values, moves = residuals(result, rule, vdd)
     print(f"trim_residual = {outside(values)}")
     print(f"residual_min_codes = {min(values.values()):.3f}")
     print(f"residual_max_codes = {max(values.values()):.3f}")
