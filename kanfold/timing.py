@@ -83,7 +83,8 @@ def measure_decisions(deck, folder, data_path, timing, fits, blocks, vdd):
         print(f"transition_mv_t{k} = {shifts[k] * 1000:.3f}")
 
         shift_inputs(session, shifts[k])
-        after = timing.fall(blocks[TARGETS[index + 1]] - 2) - cv.INPUT_LEAD if index + 1 < len(TARGETS) else stop
+        # run through the next block's settle cycle, which reads the last toggle on its rising edge
+        after = timing.fall(blocks[TARGETS[index + 1]] - 1) - cv.INPUT_LEAD if index + 1 < len(TARGETS) else stop
         data = cv.run_until(session, after, stop, SAVES, data_path, True)
         bit = fine_bit(k)
         delays = []
