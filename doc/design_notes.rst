@@ -235,8 +235,9 @@ With the middle-code pass tied at every fourth amplifier, the first staircase ru
 placed the probe codes up to 11 codes from the final ones, and one amplifier's check-pass residual
 came out at 1.24 steps, the others between 0.05 and 0.99. The probe then leaves the others farther
 from their final codes than the rule assumes, and the coupling through the hold nodes moved tied
-amplifiers by up to 1.0 ps between the probe and check passes. The middle-code pass now ties every
-second amplifier and reads the ones between at 2 LSB either side.
+amplifiers by up to 1.0 ps between the probe and check passes. Tying every second amplifier in the
+middle-code pass (the stopped CI run) did not bring the residuals inside the bound with mismatch (see
+below) and cost eight cycles a run, so the pass ties every fourth amplifier again.
 
 Converter sessions kept every node
 ----------------------------------
@@ -250,3 +251,29 @@ nothing once the save list was given again after ``delete all``. The benches now
 converter session stays at 2.5 GB (tt, three cycles). Giving the transient a print step of 1 ns
 instead of 15 ps, with the 15 ps ceiling as its own argument, also keeps ngspice from sizing its
 first allocation for every node by the print step.
+
+Trim residuals outside one step
+-------------------------------
+
+The rule's residuals stay inside [0, 1 step) only where the probe pass already holds nearly the final
+codes. With mismatch (tt, seed 2, stopped CI run, every second amplifier tied in the middle-code
+pass) the probe codes lay up to 7 codes from the final ones, yet tied amplifiers moved by up to 8.8 ps
+between the probe and check passes and 17 of 32 residuals fell outside the bound (-4.1 to 2.5 steps).
+At the slow corner, with every fourth amplifier tied, the probe codes lay up to 43 codes away and the
+moves reached 24 ps. The
+converter still converted with no bad code. A third tied pass cost 32 converter cycles a run, which CI
+could not afford, so the check now reads each amplifier on the ramp, halfway between the two code
+centres around its transition. Through the input path the residuals differ from the tied ones by
+about a step at the fast corner (19 of 32 outside, against 2 tied). Both rows stay in the pending
+list. A second probe pass at the probe codes, or a longer middle-code pass, is the next attempt.
+
+Path fits from two points
+-------------------------
+
+The linearity bench reads every amplifier at two inputs, 1 and 3 LSB either side of its transition.
+Without mismatch (tt) the trimmed offsets came out within -0.17 to 0.03 LSB, but with mismatch the
+amplifiers whose untrimmed zero lay 1 LSB or more away ended up to 0.64 LSB off after trim (seed 2,
+tt) and 0.99 LSB off (seed 1, slow corner, an amplifier that started at +1.48 LSB). The line through two points 4 LSB apart
+bends with the amplifier's curve, and its error grows with the distance of the zero from the inner
+point. Inputs at every even transition, which put points 1 LSB either side of every amplifier, are
+the next attempt.

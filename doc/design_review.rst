@@ -123,17 +123,18 @@ that runs in every CI run; the others are make targets whose results are recorde
    * - R12
      - CI does not fit a two-core machine (about 700 core-minutes).
      - serious
-     - Path bench on 17 pin inputs a pass, tied passes of 17, 32 and 32 cycles whose middle-code
-       pass also reads the neighbours, the ceiling by measurement. The measured total is in the
-       README.
+     - Path bench on 17 pin inputs a pass, a middle-code pass of 9 ties that also reads the
+       neighbours, a probe pass of 32 ties, the residual check on the ramp, and the ceiling by
+       measurement. The estimated total is in the README.
      - README CI figures; ci_budget in the pending list while it does not hold
    * - R13
      - Codes from the nominal step overshoot, because tied amplifiers moved about 1 ps a code.
      - major
      - Each code comes from the amplifier's own line: its probe-pass difference and its own step
-       from the fold-group decks at the same corner, by the logic's rule, then a check pass.
-     - staircase (trim_residual, residual_min_codes and residual_max_codes, CI); cal_cosim is
-       not built yet and stays pending
+       from the fold-group decks at the same corner, by the logic's rule, then a check of the
+       residual on the ramp.
+     - staircase (trim_residual, residual_min_codes and residual_max_codes, CI; not met, in the
+       pending list); cal_cosim is not built yet and stays pending
    * - R14
      - The amplifiers couple through the floating hold nodes, so an amplifier trimmed early
        drifts as the others are trimmed.
@@ -159,8 +160,9 @@ that runs in every CI run; the others are make targets whose results are recorde
      - A line through the code-0 and probe passes measures the coupling, not the step.
      - serious
      - The line is anchored at the probe pass and its slope is the amplifier's own step measured
-       with the others held. The check pass's residual must lie in [0, 1 step).
-     - staircase (trim_residual and trim_residual_mismatch, CI)
+       with the others held. The residual on the ramp must lie in [0, 1 step).
+     - staircase (trim_residual and trim_residual_mismatch, CI; not met, in the pending list
+       with the coupling that moves tied amplifiers by up to 8.8 ps)
    * - R18
      - The simulation budget does not close (300 to 370 core-minutes).
      - serious
