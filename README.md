@@ -15,7 +15,7 @@ built.
  vinp,vinn -50R-> iso gate -> sampling gate -> holdp,holdn -> 32 vtamp -> 64 falling edges -> folding -> 16 fine pairs -> 16 arbiters -> fine[15:0]
                      ^ cal gate + tap mux                    ^ taps k, 64-k                  \ 3 unfolded pairs (T15, T31, T47) -> 3 arbiters -> coarse[2:0]
  vrefp,vrefn -> ladder (64 x res_high_po) -> 32 odd taps -----'
- clk -> clock drivers in the sampler, the array and every arbiter        cal, tap_sel[31:0], trim[223:0] <- calibration logic (not built)
+ clk -> clock drivers in the sampler, the array and every arbiter        cal, tap_sel[31:0], trim[223:0] <- calibration logic (rtl/calibration.sv)
 ```
 
 ## Results
@@ -61,19 +61,18 @@ at tt without mismatch and the untrimmed offsets within 1.53 LSB. The trimmed co
 at tt and between 31 and 84 with seed 2.
 
 The residuals of the rule miss their bound because the amplifiers still couple through the hold nodes:
-with seed 2 a tied amplifier moved by up to 8.8 ps between the probe and check passes although the
-probe codes lay within 7 codes of the final ones, and at the slow corner the probe codes lay up to 43
-codes away. The check on the ramp reads the
-input path rather than the tap mux, and that differs from the tied difference by about one step at the
-fast corner. The converter still converts at every corner and with both samples, because the fold
-margin (31 ps or more) absorbs residuals of a few steps.
+with seed 2 a tied amplifier moved by up to 8.8 ps between the probe and check passes although the probe
+codes lay within 7 codes of the final ones, and at the slow corner the probe codes lay up to 43 codes
+away. The check on the ramp reads the input path rather than the tap mux, and that differs from the tied
+difference by about one step at the fast corner. The converter still converts at every corner and with
+both samples, because the fold margin (31 ps or more) absorbs residuals of a few steps.
 
 A converter cycle costs 23 to 26 CPU seconds with six or seven sessions on the machine, at about 290
-time points, and a session holds 2.5 GB. The CI run of this version is estimated at about 670 converter cycles
-of the staircase, 230 of the linearity bench and 66 of the timing bench, about 440 core-minutes. That is
-more than twice the 200 core-minute budget, and the converter benches carry 90-minute bounds, not 30
-(ci_budget in the pending list). It needs the eight cores and seven memory slots of this machine to stay
-inside CI's 120 minutes.
+time points, and a session holds 2.5 GB. The CI run of this version is estimated at about 670 converter
+cycles of the staircase, 230 of the linearity bench and 66 of the timing bench, about 440 core-minutes.
+That is more than twice the 200 core-minute budget, and the converter benches carry 90-minute bounds,
+not 30 (ci_budget in the pending list). It needs the eight cores and seven memory slots of this machine
+to stay inside CI's 120 minutes.
 
 The figures are produced by `signoff`, which is required to sign off this design: only a run whose last
 line is `SIGNOFF PASS` is signed off. The current verdict is `SIGNOFF OPEN`: every row, part and fault not
