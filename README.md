@@ -70,7 +70,7 @@ both samples, because the fold margin (31 ps or more) absorbs residuals of a few
 A converter cycle costs 23 to 26 CPU seconds with six or seven sessions on the machine, at about 290
 time points, and a session holds 2.5 GB. The CI run of this version is estimated at about 670 converter
 cycles of the staircase, 230 of the linearity bench and 66 of the timing bench, about 440 core-minutes.
-That is more than twice the 200 core-minute budget, and the converter benches carry 90-minute bounds,
+That is more than twice the 200 core-minute budget, and the converter benches carry 115-minute bounds,
 not 30 (ci_budget in the pending list). It needs the eight cores and seven memory slots of this machine
 to stay inside CI's 120 minutes.
 
