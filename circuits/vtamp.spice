@@ -43,8 +43,9 @@ xq2bp outb qb vpwr vpwr sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 * Each bit owns a pair of elements: the larger goes to node a and the smaller to node b when the
 * bit is 1, the other way round when it is 0. The total on the two nodes never changes with the
 * code, so trim moves the difference of the two edges and not their mean. The elements are
-* 1 x 2 um units whose partners are longer by 0.07 um times the bit weight, a step of 0.32 fF a
-* code at tt; every element is always on one node and replaces a fixed load capacitor.
+* 1 x 2 um units whose partners are longer by 0.035 um times the bit weight, a step of 0.16 fF a
+* code at tt. Every element is always on one node and replaces a fixed load capacitor. Each switch is
+* 1.5 um per 4.95 fF of its element, so that every element lags the falling node alike.
 xinv0n k0 c0 vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xinv0p k0 c0 vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xinv1n k1 c1 vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
