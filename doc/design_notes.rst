@@ -267,6 +267,16 @@ centres around its transition. Through the input path the residuals differ from 
 about a step at the fast corner (19 of 32 outside, against 2 tied). Both rows stay in the pending
 list. A second probe pass at the probe codes, or a longer middle-code pass, is the next attempt.
 
+The ramp does not measure what the row names, a difference at the amplifier's own tap, and at the
+slow corner the sampler's 303 ps track time constant alone puts the ramp readings 14 to 19 steps
+away. The staircase therefore went back to tied passes, three of them after the middle-code pass.
+The probe pass places every code, the refine pass repeats the logic's search with the others at
+their new codes (a code moves only where its residual has left [0, 1 step)), and the check pass
+counts the residuals. Between refine and check only the few amplifiers that the refine pass moved
+change code, so the others' coupling shrinks to what one code of a few neighbours makes. The bench
+prints the largest move of each kind (tied_move_max_ps from probe to refine, check_move_max_ps from
+refine to check). The extra 32 cycles a run go to ci_budget.
+
 Path fits from two points
 -------------------------
 

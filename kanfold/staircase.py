@@ -32,6 +32,8 @@ def stages(with_400, workers=WORKERS):
             [bench.Segment("pass0", ties=coarse[index * len(coarse) // workers:(index + 1) * len(coarse) // workers],
                            reach=COARSE_STRIDE - 1)],
             [bench.Segment("probe", ties=mine)],
+            [bench.Segment("refine", ties=mine)],
+            [bench.Segment("check", ties=mine)],
             ramps,
         ])
     return plans
@@ -40,12 +42,15 @@ def stages(with_400, workers=WORKERS):
 class Rule:
     """The calibration logic's rule applied to lines: the middle-code pass places every
     amplifier near its code, and the code comes from the probe pass and the amplifier's own
-    step, so the line is anchored where the others already hold nearly their final codes."""
+    step, so the line is anchored where the others already hold nearly their final codes.
+    The refine pass is the logic's next search: a code moves only where its residual has left
+    [0, 1 step) as the others settled."""
 
     def __init__(self, steps):
         self.steps = steps
         self.probe = {}
         self.final = {}
+        self.refined = {}
 
     def __call__(self, stage, result):
         if stage == 0:
@@ -58,32 +63,27 @@ class Rule:
                 dt = result.readings[("probe", b, b)]
                 self.final[b] = calibration.code_from_line(dt, self.probe[b], self.steps[b])
             return dict(self.final)
-        return dict(self.final)
+        if stage == 2:
+            for b in range(cv.AMPLIFIERS):
+                dt = result.readings[("refine", b, b)]
+                self.refined[b] = calibration.code_from_line(dt, self.final[b], self.steps[b])
+            return dict(self.refined)
+        return dict(self.refined)
 
 
-def ramp_dt(result, a, vdd):
-    # the amplifier's difference at its transition, halfway between the two code centres around it
-    centres = (cv.code_centre(2 * a), cv.code_centre(2 * a + 1))
-    for name, (data, timing, start, xs) in result.ramps.items():
-        if not name.startswith("ramp"):
-            continue
-        found = [offset for centre in centres for offset, x in enumerate(xs) if abs(x - centre) < 1e-9]
-        if len(found) == 2:
-            low, high = (bench.amplifier_dt(data, timing, start + offset, a, vdd) for offset in found)
-            return (low + high) / 2
-    raise ValueError(f"no ramp holds both code centres around amplifier {a}")
+def moved(result, steps, after, before, codes):
+    # how far the others carried each amplifier between two tied passes, its own code change taken out
+    old, new = codes
+    return {b: result.readings[(after, b, b)] - result.readings[(before, b, b)] + (new[b] - old[b]) * steps[b]
+            for b in range(cv.AMPLIFIERS)}
 
 
-def residuals(result, rule, vdd):
-    # the check runs on the 250 MS/s ramp through the pins, after the rule has set every code
-    values, moves = {}, {}
-    for b in range(cv.AMPLIFIERS):
-        step = rule.steps[b]
-        check = ramp_dt(result, b, vdd)
-        values[b] = calibration.residual_codes(check, step)
-        expected = result.readings[("probe", b, b)] - (rule.final[b] - rule.probe[b]) * step
-        moves[b] = check - expected
-    return values, moves
+def residuals(result, rule):
+    values = {b: calibration.residual_codes(result.readings[("check", b, b)], rule.steps[b])
+              for b in range(cv.AMPLIFIERS)}
+    settle = moved(result, rule.steps, "refine", "probe", (rule.probe, rule.final))
+    last = moved(result, rule.steps, "check", "refine", (rule.final, rule.refined))
+    return values, settle, last
 
 
 def outside(values):
@@ -130,11 +130,13 @@ def main():
     margins = [bench.ramp_margin(result.ramps[name], expected[index * size:(index + 1) * size], vdd)
                for index, name in enumerate(names)]
     print(f"fold_margin_ps = {min(margins):.3f}")
-    values, moves = residuals(result, rule, vdd)
+    values, settle, last = residuals(result, rule)
     print(f"trim_residual = {outside(values)}")
+    print(f"refined_codes = {sum(1 for b in rule.final if rule.refined[b] != rule.final[b])}")
     print(f"residual_min_codes = {min(values.values()):.3f}")
     print(f"residual_max_codes = {max(values.values()):.3f}")
-    print(f"tied_move_max_ps = {max(abs(move) for move in moves.values()):.3f}")
+    print(f"tied_move_max_ps = {max(abs(move) for move in settle.values()):.3f}")
+    print(f"check_move_max_ps = {max(abs(move) for move in last.values()):.3f}")
     errors = [abs(code - ideal) for code, ideal in zip(codes, expected) if code is not None]
     print(f"code_error_max = {max(errors) if errors else -1}")
     print(f"unreadable_words = {codes.count(None)}")
@@ -142,8 +144,8 @@ def main():
     print(f"untrimmed_dt_max_ps = {max(abs(value) for value in untrimmed):.3f}")
     print(f"step_min_ps = {min(steps.values()):.4f}")
     print(f"step_max_ps = {max(steps.values()):.4f}")
-    print(f"code_min = {min(rule.final.values())}")
-    print(f"code_max = {max(rule.final.values())}")
+    print(f"code_min = {min(rule.refined.values())}")
+    print(f"code_max = {max(rule.refined.values())}")
     print(f"converter_cycles = {result.cycles}")
     print(f"converter_cpu_s = {result.cpu_seconds:.1f}")
     print(f"cpu_s_per_cycle = {result.cpu_seconds / result.cycles:.3f}")
@@ -151,7 +153,7 @@ def main():
     print(f"step_deck_cycles = {step_cycles}")
     print(f"step_deck_cpu_s = {step_cpu:.1f}")
     for a in range(cv.AMPLIFIERS):
-        print(f"code_a{a} = {rule.final[a]}")
+        print(f"code_a{a} = {rule.refined[a]}")
         print(f"probe_a{a} = {rule.probe[a]}")
         print(f"residual_codes_a{a} = {values[a]:.3f}")
         print(f"step_ps_a{a} = {steps[a]:.4f}")

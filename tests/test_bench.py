@@ -50,9 +50,11 @@ def test_staircase_stages_cover_every_amplifier_and_code():
     assert len(xs) == 68 and expected[:3] == [0, 0, 0] and expected[-3:] == [63, 63, 63]
     for with_400 in (True, False):
         plans = staircase.stages(with_400)
-        tied = sorted(a for plan in plans for stage in plan for segment in stage
-                      if segment.name == "probe" for a in segment.ties)
-        assert tied == list(range(32))
+        for name in ("probe", "refine", "check"):
+            tied = sorted(a for plan in plans for stage in plan for segment in stage
+                          if segment.name == name for a in segment.ties)
+            assert tied == list(range(32))
+        assert [[segment.name for segment in stage] for stage in plans[0][1:4]] == [["probe"], ["refine"], ["check"]]
         ramps = [x for plan in plans for segment in plan[-1] if segment.name.startswith("ramp") for x in segment.xs]
         assert ramps == xs
         fast = [segment for plan in plans for segment in plan[-1] if segment.name.startswith("fast")]
@@ -85,7 +87,33 @@ def test_staircase_rule_anchors_at_the_probe():
         result.readings[("probe", a, a)] = 3.0
     final = rule(1, result)
     assert final[1] == 75 and final[0] == 54
-    assert rule(2, result) == final
+    # the refine pass moves only the amplifiers that left [0, 1 step)
+    for a in range(32):
+        result.readings[("refine", a, a)] = 1.0
+    result.readings[("refine", 3, 3)] = 2.5
+    result.readings[("refine", 4, 4)] = -0.5
+    refined = rule(2, result)
+    assert refined[3] == final[3] + 1 and refined[4] == final[4] - 1
+    assert all(refined[a] == final[a] for a in range(32) if a not in (3, 4))
+    assert rule(3, result) == refined
+
+
+def test_moves_take_out_the_own_code_change():
+    from kanfold import bench as b
+    result = b.Result()
+    steps = {a: 2.0 for a in range(32)}
+    for a in range(32):
+        result.readings[("probe", a, a)] = 10.0
+        result.readings[("refine", a, a)] = 4.0
+    # a code 3 above the probe takes 6 ps off by itself, so amplifier 7 moved +1.5 ps and 9 moved -1.5 ps
+    result.readings[("refine", 7, 7)] = 5.5
+    result.readings[("refine", 9, 9)] = 2.5
+    old = {a: 60 for a in range(32)}
+    new = {a: 63 for a in range(32)}
+    moves = staircase.moved(result, steps, "refine", "probe", (old, new))
+    assert moves[7] == pytest.approx(1.5) and moves[9] == pytest.approx(-1.5) and moves[0] == pytest.approx(0.0)
+    with pytest.raises(KeyError):
+        staircase.moved(result, steps, "check", "refine", (old, new))
 
 
 def test_residuals_count_both_ends():
@@ -199,27 +227,3 @@ def test_timing_offsets_move_the_input_by_the_shift():
     # vinp = inps - voffp and vinn = inns - voffn, so x rises by -2 voffp
     values = {line.split()[1]: float(line.split("dc=")[1]) for line in session.lines}
     assert -values["voffp"] + values["voffn"] == pytest.approx(0.01)
-
-
-def test_ramp_dt_halfway_between_the_code_centres():
-    from kanfold import bench as b
-    xs, _ = staircase.ramp()
-    t = np.linspace(0, 300e-9, 30001)
-    cycles = [cv.Cycle(x=x) for x in xs[:34]] + [cv.Cycle(x=0.0)]
-    timing = cv.Timing(cycles, start=0.0)
-    data = {"time": t, "v(xdut.fa2)": np.zeros_like(t), "v(xdut.fb2)": np.zeros_like(t)}
-    # amplifier 1 is read on bit 2 without inversion; its code centres 2 and 3 sit at offsets 4 and 5
-    for n, lead_ps in ((4, 3.0), (5, 7.0)):
-        rise = timing.rise(n)
-        data["v(xdut.fa2)"] += np.clip((t - rise - 100e-12) / 20e-12, 0, 1) * 1.8 * (t < timing.fall(n))
-        data["v(xdut.fb2)"] += np.clip((t - rise - 100e-12 - lead_ps * 1e-12) / 20e-12, 0, 1) * 1.8 * (t < timing.fall(n))
-    for n in range(34):
-        if n not in (4, 5):
-            rise = timing.rise(n)
-            for side in ("fa2", "fb2"):
-                data[f"v(xdut.{side})"] += np.clip((t - rise - 100e-12) / 20e-12, 0, 1) * 1.8 * (t < timing.fall(n))
-    result = b.Result()
-    result.ramps["ramp0"] = (data, timing, 0, xs[:34])
-    assert staircase.ramp_dt(result, 1, 1.8) == pytest.approx(5.0, abs=0.05)
-    with pytest.raises(ValueError):
-        staircase.ramp_dt(result, 20, 1.8)
