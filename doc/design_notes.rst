@@ -268,14 +268,32 @@ about a step at the fast corner (19 of 32 outside, against 2 tied). Both rows st
 list. A second probe pass at the probe codes, or a longer middle-code pass, is the next attempt.
 
 The ramp does not measure what the row names, a difference at the amplifier's own tap, and at the
-slow corner the sampler's 303 ps track time constant alone puts the ramp readings 14 to 19 steps
-away. The staircase therefore went back to tied passes, three of them after the middle-code pass.
-The probe pass places every code, the refine pass repeats the logic's search with the others at
-their new codes (a code moves only where its residual has left [0, 1 step)), and the check pass
-counts the residuals. Between refine and check only the few amplifiers that the refine pass moved
-change code, so the others' coupling shrinks to what one code of a few neighbours makes. The bench
-prints the largest move of each kind (tied_move_max_ps from probe to refine, check_move_max_ps from
-refine to check). The extra 32 cycles a run go to ci_budget.
+slow corner the ramp readings lay 14 to 19 steps from the tied ones. The staircase therefore went
+back to tied passes, three of them after the middle-code pass. The probe pass places every code, the
+refine pass repeats the logic's search with the others at their new codes (a code moves only where
+its residual has left [0, 1 step)), and the check pass counts the residuals. The bench prints the
+largest move of each kind (tied_move_max_ps from probe to refine, check_move_max_ps from refine to
+check). At tt the refine pass moved 2 codes and the check pass found every residual inside the bound
+(0.05 to 0.99 steps, CI rehearsal of this version).
+
+Trim steps with mismatch
+------------------------
+
+The same rehearsal left 14 of 32 residuals outside the bound with either mismatch seed at tt, and the
+passes' own readings show why. Between refine and check, every amplifier whose own code stayed put
+moved by at most 0.15 ps, so the amplifiers no longer couple through the hold nodes in any way that
+matters. Every large move belongs to an amplifier whose own code changed, and it follows the codes
+it crossed. With seed 2, amplifier 31 went from code 31 to 32 (five bits carried) and moved 6.2 ps
+for that one code, amplifier 19 went from 70 to 72 and moved 0.1 ps for both codes, and with seed 1
+amplifier 1 moved 3.6 ps for a change of its least significant bit alone. Without mismatch the same
+passes moved no amplifier by more than 1.0 ps over changes of up to 11 codes. The bank's steps are
+therefore far from uniform once its devices mismatch. Each bit's weight is the small difference of
+two elements of nearly equal size, and each element is reached through its own pmos switch, whose
+resistance near the end of the discharge varies from device to device by as much as that
+difference. The largest single step, 6.2 ps, is 3.4 times the amplifier's mean step of about
+0.1 LSB, so about 0.3 LSB, over the 0.25 LSB bound on the worst step that the truncation rule needs. This is a circuit fault of the bank and belongs to the
+mismatch work: the weights of the low bits must not rest on the difference of two large switched
+elements, and the carries need a unary segment or a step check at cap_high and cap_low.
 
 Path fits from two points
 -------------------------
@@ -287,3 +305,13 @@ tt) and 0.99 LSB off (seed 1, slow corner, an amplifier that started at +1.48 LS
 bends with the amplifier's curve, and its error grows with the distance of the zero from the inner
 point. Inputs at every even transition, which put points 1 LSB either side of every amplifier, are
 the next attempt.
+
+Staircase runs starved of memory slots
+--------------------------------------
+
+In the CI rehearsal of the refine pass, signoff started all five staircase runs and three linearity
+runs at once. Two staircase runs waited 55 and 63 minutes for their two memory slots, because every
+slot that came free was taken at once by a linearity run that needed only one, and the last hour ran
+four sessions on eight cores. The whole run took 99.8 minutes. A run now waits in a machine-wide queue
+while it gathers its slots, so that no run overtakes one that needs more. The sessions' largest
+resident size in that run was 2.56 GB, so the slots are sized at 2.6 GiB and this machine holds eight.

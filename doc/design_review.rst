@@ -124,15 +124,16 @@ that runs in every CI run; the others are make targets whose results are recorde
      - CI does not fit a two-core machine (about 700 core-minutes).
      - serious
      - Path bench on 17 pin inputs a pass, a middle-code pass of 9 ties that also reads the
-       neighbours, a probe pass of 32 ties, the residual check on the ramp, and the ceiling by
-       measurement. The estimated total is in the README.
+       neighbours, and the ceiling by measurement. The staircase still needs three passes of 32
+       ties (probe, refine, check) for R13 and R17. The measured total is in the README.
      - README CI figures; ci_budget in the pending list while it does not hold
    * - R13
      - Codes from the nominal step overshoot, because tied amplifiers moved about 1 ps a code.
      - major
      - Each code comes from the amplifier's own line: its probe-pass difference and its own step
-       from the fold-group decks at the same corner, by the logic's rule, then a check of the
-       residual on the ramp.
+       from the fold-group decks at the same corner, by the logic's rule, a refine pass that
+       repeats the rule with the others at their new codes, then a tied check pass at every
+       amplifier's own tap.
      - staircase (trim_residual, residual_min_codes and residual_max_codes, CI; not met, in the
        pending list); cal_cosim is not built yet and stays pending
    * - R14
@@ -140,9 +141,9 @@ that runs in every CI run; the others are make targets whose results are recorde
        drifts as the others are trimmed.
      - major
      - The calibration logic runs the search twice (2,048 cycles). The staircase emulates the
-       second pass by anchoring at the probe pass.
+       second pass by anchoring at the probe pass, and a third by its refine pass.
      - logic (cal_cycles, and two draws with strong coupling that a one-pass search fails, CI);
-       staircase (tied_move_max_ps, CI)
+       staircase (tied_move_max_ps and check_move_max_ps, CI)
    * - R15
      - The sampler misses its own track and calibration rows at the slow corner.
      - major
@@ -160,9 +161,8 @@ that runs in every CI run; the others are make targets whose results are recorde
      - A line through the code-0 and probe passes measures the coupling, not the step.
      - serious
      - The line is anchored at the probe pass and its slope is the amplifier's own step measured
-       with the others held. The residual on the ramp must lie in [0, 1 step).
-     - staircase (trim_residual and trim_residual_mismatch, CI; not met, in the pending list
-       with the coupling that moves tied amplifiers by up to 8.8 ps)
+       with the others held. The residual of the tied check pass must lie in [0, 1 step).
+     - staircase (trim_residual and trim_residual_mismatch, CI)
    * - R18
      - The simulation budget does not close (300 to 370 core-minutes).
      - serious

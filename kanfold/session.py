@@ -8,8 +8,9 @@ DONE = "@@kanfold-done@@"
 FAILURES = ("error", "timestep too small", "singular matrix", "no convergence", "aborted")
 
 
-SESSION_GIB = 2.9
+SESSION_GIB = 2.6
 SLOT_FOLDER = Path("/tmp/kanfold-ngspice-slots")
+POLL_SECONDS = 5
 
 
 class SimulationError(RuntimeError):
@@ -17,7 +18,7 @@ class SimulationError(RuntimeError):
 
 
 def slot_count():
-    # Each converter session holds about 2.6 GB, and signoff starts every bench run at once, so the
+    # A converter session peaks at 2.41 GB, and signoff starts every bench run at once, so the
     # number of sessions on the machine is bounded by its memory as well as its cores.
     with open("/proc/meminfo") as file:
         total_kib = int(next(line for line in file if line.startswith("MemTotal")).split()[1])
@@ -27,7 +28,8 @@ def slot_count():
 
 class Slots:
     """Machine-wide slots for ngspice sessions, taken all at once for one bench run, so that runs
-    waiting for memory never hold part of what another run needs."""
+    waiting for memory never hold part of what another run needs. A run waits in a queue while it
+    gathers its slots, so that runs needing one slot cannot overtake a run that needs several."""
 
     def __init__(self, count):
         self.count = count
@@ -38,22 +40,24 @@ class Slots:
         total = slot_count()
         if self.count > total:
             raise SimulationError(f"a run needs {self.count} ngspice sessions and the machine holds {total}")
-        while True:
-            taken = []
-            for index in range(total):
-                handle = open(SLOT_FOLDER / f"slot{index}", "a")
-                try:
-                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                except BlockingIOError:
+        with open(SLOT_FOLDER / "queue", "a") as queue:
+            fcntl.flock(queue, fcntl.LOCK_EX)
+            while True:
+                taken = []
+                for index in range(total):
+                    handle = open(SLOT_FOLDER / f"slot{index}", "a")
+                    try:
+                        fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    except BlockingIOError:
+                        handle.close()
+                        continue
+                    taken.append(handle)
+                    if len(taken) == self.count:
+                        self.files = taken
+                        return self
+                for handle in taken:
                     handle.close()
-                    continue
-                taken.append(handle)
-                if len(taken) == self.count:
-                    self.files = taken
-                    return self
-            for handle in taken:
-                handle.close()
-            time.sleep(5)
+                time.sleep(POLL_SECONDS)
 
     def __exit__(self, *exc):
         for handle in self.files:
