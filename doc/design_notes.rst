@@ -312,6 +312,10 @@ Staircase runs starved of memory slots
 In the CI rehearsal of the refine pass, signoff started all five staircase runs and three linearity
 runs at once. Two staircase runs waited 55 and 63 minutes for their two memory slots, because every
 slot that came free was taken at once by a linearity run that needed only one, and the last hour ran
-four sessions on eight cores. The whole run took 99.8 minutes. A run now waits in a machine-wide queue
-while it gathers its slots, so that no run overtakes one that needs more. The sessions' largest
-resident size in that run was 2.56 GB, so the slots are sized at 2.6 GiB and this machine holds eight.
+four sessions on eight cores. The whole run took 99.8 minutes. A plain first-come queue, tried next,
+was worse: the tt staircase, the longest run, came fourth and would have waited for a whole staircase
+run with one slot idle. Runs now register when they start, before their own-step decks, and take
+slots by weight (the converter cycles of their longest session), heaviest first. The linearity bench
+runs on two workers again, so that every converter bench but the timing bench takes two slots and no
+pair of slots is split. The sessions' largest resident size in that run was 2.56 GB, so the slots are
+sized at 2.6 GiB and this machine holds eight.

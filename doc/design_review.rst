@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before design by reviewers who had no part in it (R1 to R9), and a second
 reading of the plan found four more cases (C1 to C4). The first cut was then reviewed on its own
-netlists (R10 to R18), and the plan was revised for each finding. Each row gives the failing case,
-its severity, what the design does about it and the test or run that covers it. "CI" marks a check
-that runs in every CI run; the others are make targets whose results are recorded in the README.
+netlists (R10 to R18), and the plan was revised for each finding. The staircase's own passes found
+C5 in the second cut. Each row gives the failing case, its severity, what the design does about it
+and the test or run that covers it. "CI" marks a check that runs in every CI run; the others are
+make targets whose results are recorded in the README.
 
 .. list-table::
    :header-rows: 1
@@ -134,8 +135,8 @@ that runs in every CI run; the others are make targets whose results are recorde
        from the fold-group decks at the same corner, by the logic's rule, a refine pass that
        repeats the rule with the others at their new codes, then a tied check pass at every
        amplifier's own tap.
-     - staircase (trim_residual, residual_min_codes and residual_max_codes, CI; not met, in the
-       pending list); cal_cosim is not built yet and stays pending
+     - staircase (trim_residual, met at tt and pending at slow and fast, residual_min_codes and
+       residual_max_codes, CI); cal_cosim is not built yet and stays pending
    * - R14
      - The amplifiers couple through the floating hold nodes, so an amplifier trimmed early
        drifts as the others are trimmed.
@@ -162,9 +163,20 @@ that runs in every CI run; the others are make targets whose results are recorde
      - serious
      - The line is anchored at the probe pass and its slope is the amplifier's own step measured
        with the others held. The residual of the tied check pass must lie in [0, 1 step).
-     - staircase (trim_residual and trim_residual_mismatch, CI)
+     - staircase (trim_residual and trim_residual_mismatch, CI). The residuals left outside the
+       bound with mismatch come from the bank's uneven steps (design notes), and both rows stay
+       pending at the corners and samples that miss
    * - R18
      - The simulation budget does not close (300 to 370 core-minutes).
      - serious
      - As R12. cal_cosim will run on the fold-group deck.
      - README CI figures; ci_budget in the pending list while it does not hold
+   * - C5
+     - With mismatch the trim bank's single-code steps range from 0.1 to 6.2 ps against a mean
+       of 1.8 ps (the largest at a five-bit carry, about 0.3 LSB), because each bit's weight is
+       the difference of two switched elements of nearly equal size. The truncation rule then
+       leaves residuals of up to 2.5 steps, and R1's bound on the worst step fails.
+     - serious
+     - Not fixed here. The bank is redesigned in the mismatch work, so that the low bits do not
+       rest on such a difference and the carries are checked at cap_high and cap_low.
+     - staircase (trim_residual_mismatch, pending, and check_move_max_ps, CI)

@@ -153,7 +153,13 @@ def own_steps(env):
     return steps, cpu, cycles
 
 
-def calibrate(env, worker_stages, decide):
+def reserve(worker_stages):
+    # the run's place among the runs waiting for memory slots, taken before its own-step decks
+    longest = max(len(Worker(index, stages, {}, {}).layout()[0]) for index, stages in enumerate(worker_stages))
+    return Slots(len(worker_stages), longest).register()
+
+
+def calibrate(env, worker_stages, decide, slots=None):
     result = Result()
     shared = {
         "result": result,
@@ -165,7 +171,7 @@ def calibrate(env, worker_stages, decide):
         "points": {},
     }
     workers = [Worker(index, stages, env, shared) for index, stages in enumerate(worker_stages)]
-    with Slots(len(workers)):
+    with slots or reserve(worker_stages):
         for worker in workers:
             worker.start()
         for worker in workers:

@@ -2,7 +2,7 @@ import sys
 
 from kanfold import bench, calibration, converter as cv, fit
 
-WORKERS = 1
+WORKERS = 2
 MV_PER_LSB = cv.LSB * 1000
 REACH_LSB = 3
 
@@ -76,9 +76,11 @@ class Rule:
 def main():
     env = cv.environment()
     vdd = env["vdd"]
+    plans = stages()
+    slots = bench.reserve(plans)
     steps, step_cpu, step_cycles = bench.own_steps(env)
     rule = Rule(steps, vdd)
-    result = bench.calibrate(env, stages(), rule)
+    result = bench.calibrate(env, plans, rule, slots)
 
     table = points(result, "after", vdd)
     after, gain, step_lsb, margin = {}, {}, {}, {}

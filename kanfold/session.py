@@ -1,4 +1,5 @@
 import fcntl
+import itertools
 import os
 import subprocess
 import time
@@ -28,21 +29,50 @@ def slot_count():
 
 class Slots:
     """Machine-wide slots for ngspice sessions, taken all at once for one bench run, so that runs
-    waiting for memory never hold part of what another run needs. A run waits in a queue while it
-    gathers its slots, so that runs needing one slot cannot overtake a run that needs several."""
+    waiting for memory never hold part of what another run needs. Runs wait by weight, the
+    converter cycles of their longest session, heaviest first, so that the longest runs start
+    first and a run needing one slot never overtakes one that needs two. A run registers when it
+    starts, before its preparation, to keep its place."""
 
-    def __init__(self, count):
+    tickets = itertools.count()
+
+    def __init__(self, count, weight):
         self.count = count
+        self.weight = weight
         self.files = []
+        self.ticket = None
+
+    def register(self):
+        if self.ticket is None:
+            SLOT_FOLDER.mkdir(exist_ok=True)
+            name = f"ticket.{os.getpid()}.{next(Slots.tickets)}"
+            # written aside and renamed, so that no reader sees a half-written ticket
+            draft = SLOT_FOLDER / f"draft.{name}"
+            draft.write_text(f"{self.weight} {time.time_ns()}")
+            self.ticket = SLOT_FOLDER / name
+            os.replace(draft, self.ticket)
+        return self
+
+    def first(self):
+        waiting = []
+        for path in SLOT_FOLDER.glob("ticket.*"):
+            try:
+                weight, created = (int(value) for value in path.read_text().split())
+            except (OSError, ValueError):
+                continue
+            if not alive(int(path.name.split(".")[1])):
+                path.unlink(missing_ok=True)
+                continue
+            waiting.append((-weight, created, path.name))
+        return bool(waiting) and min(waiting)[2] == self.ticket.name
 
     def __enter__(self):
-        SLOT_FOLDER.mkdir(exist_ok=True)
         total = slot_count()
         if self.count > total:
             raise SimulationError(f"a run needs {self.count} ngspice sessions and the machine holds {total}")
-        with open(SLOT_FOLDER / "queue", "a") as queue:
-            fcntl.flock(queue, fcntl.LOCK_EX)
-            while True:
+        self.register()
+        while True:
+            if self.first():
                 taken = []
                 for index in range(total):
                     handle = open(SLOT_FOLDER / f"slot{index}", "a")
@@ -54,15 +84,30 @@ class Slots:
                     taken.append(handle)
                     if len(taken) == self.count:
                         self.files = taken
+                        self.ticket.unlink()
+                        self.ticket = None
                         return self
                 for handle in taken:
                     handle.close()
-                time.sleep(POLL_SECONDS)
+            time.sleep(POLL_SECONDS)
 
     def __exit__(self, *exc):
         for handle in self.files:
             handle.close()
         self.files = []
+        if self.ticket is not None:
+            self.ticket.unlink(missing_ok=True)
+            self.ticket = None
+
+
+def alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
 
 
 class Session:

@@ -110,9 +110,11 @@ def main():
     env = cv.environment()
     vdd = env["vdd"]
     with_400 = env["corner"] == "tt" and not env["seed"]
+    plans = stages(with_400)
+    slots = bench.reserve(plans)
     steps, step_cpu, step_cycles = bench.own_steps(env)
     rule = Rule(steps)
-    result = bench.calibrate(env, stages(with_400), rule)
+    result = bench.calibrate(env, plans, rule, slots)
     xs, expected = ramp()
 
     names = [f"ramp{index}" for index in range(WORKERS)]

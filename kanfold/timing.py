@@ -45,7 +45,7 @@ def main():
     deck = folder / "timing.sp"
     deck.write_text(text)
     data_path = folder / "timing.data"
-    with Slots(1):
+    with Slots(1, len(plan)):
         worst, cpu = measure_decisions(deck, folder, data_path, timing, fits, blocks, vdd)
     print(f"decision_ns = {worst:.4f}")
     print(f"converter_cycles = {len(plan)}")

@@ -227,3 +227,13 @@ def test_timing_offsets_move_the_input_by_the_shift():
     # vinp = inps - voffp and vinn = inns - voffn, so x rises by -2 voffp
     values = {line.split()[1]: float(line.split("dc=")[1]) for line in session.lines}
     assert -values["voffp"] + values["voffn"] == pytest.approx(0.01)
+
+
+def test_reserve_weighs_a_run_by_its_longest_worker(tmp_path, monkeypatch):
+    from kanfold import session
+    monkeypatch.setattr(session, "SLOT_FOLDER", tmp_path)
+    slots = bench.reserve(staircase.stages(True))
+    lengths = [len(bench.Worker(index, stages, {}, {}).layout()[0]) for index, stages in enumerate(staircase.stages(True))]
+    assert slots.count == 2 and slots.weight == max(lengths) > min(lengths)
+    assert bench.reserve(linearity.stages()).weight < bench.reserve(staircase.stages(False)).weight < slots.weight
+    assert len(list(tmp_path.glob("ticket.*"))) == 3

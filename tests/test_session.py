@@ -1,4 +1,3 @@
-import fcntl
 import threading
 import time
 
@@ -15,48 +14,59 @@ def two_slots(tmp_path, monkeypatch):
     return tmp_path
 
 
-def queue_held(folder):
-    with open(folder / "queue", "a") as handle:
-        try:
-            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-        except BlockingIOError:
-            return True
-        return False
+def run(order, name, slots):
+    with slots:
+        order.append(name)
 
 
-def wait_for(condition, tries=2000):
-    for _ in range(tries):
-        if condition():
-            return True
-        time.sleep(0.005)
-    return False
 
 
-def test_a_run_needing_one_slot_waits_behind_a_run_needing_two(two_slots):
+def test_the_heavier_run_goes_first_and_the_lighter_never_overtakes(two_slots):
     order = []
-
-    def run(name, count):
-        with session.Slots(count):
-            order.append(name)
-
-    holder = session.Slots(1)
+    holder = session.Slots(1, 1)
     holder.__enter__()
-    wide = threading.Thread(target=run, args=("two", 2))
-    wide.start()
-    assert wait_for(lambda: queue_held(two_slots))
-    narrow = threading.Thread(target=run, args=("one", 1))
-    narrow.start()
-
-    # one slot is free all this time, yet the narrow run must not take it
+    # registered first, and one slot is free all along, yet the light run must wait for the heavy one
+    light = threading.Thread(target=run, args=(order, "light", session.Slots(1, 20).register()))
+    heavy = threading.Thread(target=run, args=(order, "heavy", session.Slots(2, 130).register()))
+    light.start()
+    heavy.start()
     time.sleep(0.2)
     assert order == []
     holder.__exit__(None, None, None)
-    wide.join()
-    narrow.join()
-    assert order == ["two", "one"]
+    heavy.join()
+    light.join()
+    assert order == ["heavy", "light"]
+
+
+def test_equal_weights_go_in_the_order_they_registered(two_slots):
+    order = []
+    holder = session.Slots(2, 1)
+    holder.__enter__()
+    later = session.Slots(2, 95)
+    earlier = session.Slots(2, 95).register()
+    time.sleep(0.01)
+    later.register()
+    threads = [threading.Thread(target=run, args=(order, name, slots)) for name, slots in (("later", later), ("earlier", earlier))]
+    for thread in threads:
+        thread.start()
+    time.sleep(0.1)
+    holder.__exit__(None, None, None)
+    for thread in threads:
+        thread.join()
+    assert order == ["earlier", "later"]
+
+
+def test_a_ticket_of_an_ended_process_does_not_block(two_slots, monkeypatch):
+    (two_slots / "ticket.999999.0").write_text("500 0")
+    monkeypatch.setattr(session, "alive", lambda pid: pid != 999999)
+    with session.Slots(1, 20):
+        pass
+    assert not (two_slots / "ticket.999999.0").exists()
+    assert list(two_slots.glob("ticket.*")) == []
 
 
 def test_a_run_larger_than_the_machine_fails(two_slots):
     with pytest.raises(session.SimulationError):
-        with session.Slots(3):
+        with session.Slots(3, 10):
             pass
+    assert list(two_slots.glob("ticket.*")) == []

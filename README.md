@@ -20,59 +20,56 @@ built.
 
 ## Results
 
-Every figure below is from the schematic (junction areas and estimated wire loads, no layout), at the
-corner named. None comes from a full CI run of this version yet. They come from single-bench runs made
-while designing it, each named in the table, and from a CI run of the same circuits that was stopped
-before it finished. The runs named "this version" ran the final bench commands directly, with the
-model headers and netlists that the stopped CI run had written for that corner and sample. The runs
-marked "with check pass" used a third tied pass that the final staircase replaces by the check on the
-ramp. Their codes come from the same passes and the same rule.
+Every figure below is from the schematic (junction areas and estimated wire loads, no layout) and from
+one run, named RUN below: `.ci/run` of commit 301a829 on a fresh clone with an empty HOME, on this
+eight-core machine on 2026-12-21. It ended `SIGNOFF OPEN`. The figures of its converter benches were
+first read in the same rehearsal of commit eb7a472, whose circuits and benches are the same.
 
-| row | limit | figure | run |
+| row | limit | figure | corner or sample |
 |---|---|---|---|
-| convert_typical | 0 bad codes | 0 of 68 (met) | staircase, tt, `signoff sim`, with check pass |
-| convert_corners | 0 bad codes | tt 0, fast 0, slow 0 (met) | staircase; tt by `signoff sim` and fast in the stopped CI run, both with check pass; slow in this version |
-| convert_mismatch | 0 bad codes | seed 1: 0, seed 2: 0 (met) | staircase, tt; seed 2 in the stopped CI run with check pass, seed 1 in this version |
-| power | at most 8 mW | 6.36 mW at tt (met); 7.70 mW at fast, 5.32 mW at slow | staircase |
-| convert_400 (stretch) | 0 bad codes | 5 of 68 | staircase, tt |
-| fold_margin (project) | at least 10 ps | tt 51.3, fast 46.9, slow 30.9 ps (met) | staircase |
-| fold_margin_mismatch (project) | at least 10 ps | seed 1: 40.8, seed 2: 42.1 ps (met) | staircase |
-| trim_residual (project) | no amplifier outside [0, 1 step) | on the ramp: slow 32, fast 19; on a tied check pass: tt 1, fast 2 (not met) | staircase; the fast ramp figure computed from the stopped CI run's waveforms |
-| trim_residual_mismatch (project) | as above | on the ramp: seed 1 27, seed 2 23; seed 2 on a tied check pass 17 (not met) | staircase, tt |
-| fold_group_margin (project) | at least 10 ps | tt 58.6, slow 42.0, fast 56.9 ps (met) | fold_group, `make fold-group` |
-| offset_trimmed | within 0.3 LSB | tt 0.17 LSB without mismatch; seed 2 at tt 0.64, seed 1 at slow 0.99, seed 2 at slow 1.34 LSB (not met) | linearity; tt by `signoff sim`, seed 2 at slow in this version, the others from the stopped CI runs |
-| trim_range | margin at least 0 | tt 5.27, seed 2 at tt 3.28, seed 1 at slow 1.12, seed 2 at slow -0.49 LSB (not met) | linearity |
-| vt_gain (stretch) | at least 1 ps/mV | tt 1.21, seed 2 at tt 1.12, seed 1 at slow 0.84, seed 2 at slow 0.97 ps/mV | linearity |
-| decision_time | at most 1.6 ns | 1.624 ns at T31, 1.527 ns at T1 (not met) | timing, slow, trims at the middle code, this version |
-| cal_cycles | at most 4,096 | 2,048 (met) | logic |
-| logic_bench, logic_reset | 0 | 0 and 0 (met); a stuck fine bit ends in done with range_flag at cycle 2,048 | logic |
+| convert_typical | 0 bad codes | 0 of 68 (met) | tt |
+| convert_corners | 0 bad codes | 0 at tt, slow and fast (met) | every corner |
+| convert_mismatch | 0 bad codes | 0 with seed 1 and seed 2 (met) | tt |
+| power | at most 8 mW | 6.36 mW (met); 5.32 mW at slow, 7.70 mW at fast | tt |
+| convert_400 (stretch) | 0 bad codes | 4 of 68 | tt |
+| fold_margin (project) | at least 10 ps | tt 50.2, slow 31.4, fast 46.9 ps (met) | every corner |
+| fold_margin_mismatch (project) | at least 10 ps | seed 1 42.3, seed 2 42.9 ps (met) | tt |
+| trim_residual (project) | no amplifier outside [0, 1 step) | tt 0 (met), slow 6, fast 3 | every corner |
+| trim_residual_mismatch (project) | as above | seed 1 14, seed 2 14 | tt |
+| fold_group_margin (project) | at least 10 ps | tt 58.6, slow 42.0, fast 56.9 ps (met) | every corner |
+| offset_trimmed | within 0.3 LSB | tt 0.49 and 0.64, slow 1.03 and 1.34, fast 0.45 and 0.40 LSB (seed 1 and seed 2) | both samples at every corner |
+| trim_range | margin at least 0 | tt 3.83 and 3.28, slow 1.14 and -0.49, fast 5.37 and 3.61 LSB | both samples at every corner |
+| vt_gain (stretch) | at least 1 ps/mV | tt 1.07 and 1.12, slow 0.83 and 0.97, fast 0.95 and 0.75 ps/mV | both samples at every corner |
+| decision_time | at most 1.6 ns | 1.624 ns at T31 (T16 1.601, T32 1.619, T33 1.613, T1 1.527 ns), trims at the middle code | slow |
+| cal_cycles | at most 4,096 | 2,048 (met) | logic bench |
+| logic_bench, logic_reset | 0 | 0 and 0 (met); a stuck fine bit ends in done with range_flag at cycle 2,048 | logic bench |
+| arbiter_decisions, arbiter_hold, arbiter_reset | 0 | 0 (met) | every corner |
+| sampler_track | at most 100 ps | tt 95.7, slow 303, fast 72.7 ps | every corner |
+| sampler_cal | at most 3.1 mV | tt 0.41, slow 26.9, fast 0.13 mV | every corner |
+| sampler_settle, sampler_injection | 1.25 mV, 3.1 mV | 0.42 mV and 1.11 mV worst (met) | every corner |
+| ladder_settle, ladder_current | 1.25 mV, at least 0.3 mA | 0.91 mV worst, 0.39 mA lowest (met) | every corner |
 | dnl, inl, sndr, model_agreement | see the limits file | not built (model) | |
 | cal_cosim, flow rows | see the limits file | not built (co-simulation and flow) | |
-| arbiter_decisions, arbiter_hold, arbiter_reset | 0 | 0 at tt, slow and fast (met) | arbiter_block, first cut's CI run (block unchanged) |
-| sampler_track | at most 100 ps | tt 95.7, slow 303, fast 72.7 ps (not met at slow) | sampler_block, first cut's CI run (block unchanged) |
-| sampler_cal | at most 3.1 mV | tt 0.41, slow 26.9, fast 0.13 mV (not met at slow) | sampler_block, first cut's CI run |
-| sampler_injection | at most 3.1 mV | tt 0.77, slow 1.11, fast 0.22 mV (met) | sampler_block, first cut's CI run |
-| ladder_settle, ladder_current | 1.25 mV, 0.3 mA | 0.91 mV worst, 0.39 mA lowest (met) | sampler_block, first cut's CI run |
 
-Beside the rows, the fold-group deck gives each amplifier's own step at the arbiter: 1.74 to 1.92 ps a
-code at tt, 1.10 to 1.37 ps at the slow corner and 1.86 to 2.00 ps at the fast one, and the bank is
-monotonic through its middle code at all three. The linearity bench puts the step at 0.085 to 0.115 LSB
-at tt without mismatch and the untrimmed offsets within 1.53 LSB. The trimmed codes lie between 52 and 74
-at tt and between 31 and 84 with seed 2.
+Both planted faults were caught: fault_circuit took fold_group_margin to -192 ps at slow, and
+fault_logic gave 148 failures in the logic bench. Beside the rows, the fold-group deck gives each
+amplifier's own step at the arbiter: 1.74 to 1.92 ps a code at tt, 1.10 to 1.37 ps at the slow corner
+and 1.86 to 2.00 ps at the fast one. The trimmed codes lie between 52 and 74 at tt and between 30 and 90
+over all five staircase runs.
 
-The residuals of the rule miss their bound because the amplifiers still couple through the hold nodes:
-with seed 2 a tied amplifier moved by up to 8.8 ps between the probe and check passes although the probe
-codes lay within 7 codes of the final ones, and at the slow corner the probe codes lay up to 43 codes
-away. The check on the ramp reads the input path rather than the tap mux, and that differs from the tied
-difference by about one step at the fast corner. The converter still converts at every corner and with
-both samples, because the fold margin (31 ps or more) absorbs residuals of a few steps.
+Without mismatch the refine pass changed 2 codes at tt, 7 at fast and 24 at slow, where the middle-code
+pass left the probe codes up to 43 codes from the final ones. With mismatch the bank's steps are far from
+uniform: a single code moved an amplifier by 0.1 to 6.2 ps against a mean step of 1.8 ps, and that, not
+coupling between amplifiers, is what leaves 14 residuals outside the bound with either seed. An
+amplifier whose own code stayed put moved by at most 0.15 ps at tt when the others changed theirs
+(design notes, "Trim steps with mismatch"). The converter still converts at every corner and with both
+samples, because the fold margin (31 ps or more) absorbs residuals of a few steps.
 
-A converter cycle costs 23 to 26 CPU seconds with six or seven sessions on the machine, at about 290
-time points, and a session holds 2.5 GB. The CI run of this version is estimated at about 670 converter
-cycles of the staircase, 230 of the linearity bench and 66 of the timing bench, about 440 core-minutes.
-That is more than twice the 200 core-minute budget, and the converter benches carry 115-minute bounds,
-not 30 (ci_budget in the pending list). It needs the eight cores and seven memory slots of this machine
-to stay inside CI's 120 minutes.
+RUN took 35,711 CPU seconds, about 595 core-minutes, against the budget of 200 (ci_budget in the
+pending list). The staircase takes most: 25,200 CPU seconds for its five runs, of which the tt run with
+its 400 MS/s ramp took 6,300. The six linearity runs took 7,700 and the timing run 1,600. A converter
+cycle costs 21 to 32 CPU seconds at about 290 time points, and a session holds up to 2.56 GB. The
+converter benches carry 115-minute bounds, not 30, because runs wait for memory slots.
 
 The figures are produced by `signoff`, which is required to sign off this design: only a run whose last
 line is `SIGNOFF PASS` is signed off. The current verdict is `SIGNOFF OPEN`: every row, part and fault not
@@ -134,8 +131,8 @@ range_flag.
 
 | bench | kind | what it does |
 |---|---|---|
-| staircase | command (`kanfold.staircase`) | whole converter: each amplifier's own step from the fold-group decks of all eight groups, a middle-code pass tied at every fourth amplifier, probe codes by the calibration rule, a probe pass tied at every amplifier, final codes from the probe and the own step by the same rule, then the 64 code centres and two inputs beyond each end at 250 MS/s (and at 400 MS/s at tt), read on the next rising edge; each amplifier's residual is read on the ramp, halfway between the two code centres around its transition |
-| linearity | command (`kanfold.linearity`) | whole converter from the pins: 17 inputs 4 LSB apart put one point 1 LSB and one 3 LSB from every amplifier's transition, read on its own fine arbiter; zero fits before trim, codes by the rule, zero fits after trim |
+| staircase | command (`kanfold.staircase`) | whole converter: each amplifier's own step from the fold-group decks of all eight groups, a middle-code pass tied at every fourth amplifier, probe codes by the calibration rule, a probe pass tied at every amplifier, codes from the probe and the own step by the same rule, a refine pass that applies the rule again at every amplifier, a check pass whose residuals must lie in [0, 1 step), then the 64 code centres and two inputs beyond each end at 250 MS/s (and at 400 MS/s at tt), read on the next rising edge |
+| linearity | command (`kanfold.linearity`) | whole converter from the pins, on two workers: 17 inputs 4 LSB apart put one point 1 LSB and one 3 LSB from every amplifier's transition, read on its own fine arbiter; zero fits before trim, codes by the rule, zero fits after trim |
 | timing | command (`kanfold.timing`) | whole converter: the zero of T1, T2, T16, T31, T32, T33 and T63 is fitted over 12 LSB and again over 2 LSB, then inputs 0.5 LSB either side of it toggle the bit; the largest delay from clk to the fine pin |
 | fold_group | command (`kanfold.foldgroup`) | fold group 0: four amplifiers with squarers and trim banks, the group's gates, its direct interpolator with the loads of its neighbours, and its arbiter, from the ladder and a 50 ohm source; the 64 code centres, then each amplifier at its tap with codes 48 and 80 and the others at 64 |
 | logic | command (`kanfold.logic`) | the calibration logic in Icarus around a behavioural converter with fixed-seed offsets, steps, coupling and decision noise; codes against the truncation rule, cycles to done, unknown outputs after reset, and a stuck fine bit that must end in done with range_flag |
@@ -143,8 +140,9 @@ range_flag.
 
 The converter benches keep one ngspice process per worker in pipe mode and stop, alter and resume one
 transient, so that the trims change between passes without a new setup and new warm-up cycles. Each session
-holds about 2.8 GB, so the sessions on a machine are limited by its memory (slots under
-/tmp/kanfold-ngspice-slots). Every transient deck runs with KLU and device bypass under a 15 ps ceiling,
+holds up to 2.56 GB, so the sessions on a machine are limited by its memory as well as its cores (slots of
+2.6 GiB under /tmp/kanfold-ngspice-slots). Runs take their slots in order of their longest session's
+cycles, so that the longest runs start first. Every transient deck runs with KLU and device bypass under a 15 ps ceiling,
 chosen on the fold-group deck (see the design notes). Each bench prints its converter cycles and the CPU
 seconds of its sessions.
 
@@ -152,8 +150,9 @@ Every code comes from the calibration logic's rule (`kanfold.calibration.search`
 significant first, a bit kept while the amplifier still reads above its tap, so the result is truncated)
 applied to a line through the amplifier's own difference with the slope of its own step. The step is
 measured on a fold-group deck at the same corner and seed with the other amplifiers held, so it carries
-no coupling. The deck is not the converter's netlist, so its mismatch draw differs, which moves a step by
-far less than the 20% that would move a code by one.
+no coupling. The deck is not the converter's netlist, so with mismatch its draw differs from the
+converter's. The refine pass reads every amplifier again at its new code, so its correction starts from
+the converter's own difference.
 
 ## Planted faults
 
