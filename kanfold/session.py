@@ -19,7 +19,7 @@ class SimulationError(RuntimeError):
 
 
 def slot_count():
-    # A converter session peaks at 2.41 GB, and signoff starts every bench run at once, so the
+    # A converter session peaks at 2.56 GB, and signoff starts every bench run at once, so the
     # number of sessions on the machine is bounded by its memory as well as its cores.
     with open("/proc/meminfo") as file:
         total_kib = int(next(line for line in file if line.startswith("MemTotal")).split()[1])
