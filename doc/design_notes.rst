@@ -318,4 +318,6 @@ run with one slot idle. Runs now register when they start, before their own-step
 slots by weight (the converter cycles of their longest session), heaviest first. The linearity bench
 runs on two workers again, so that every converter bench but the timing bench takes two slots and no
 pair of slots is split. The sessions' largest resident size in that run was 2.56 GB, so the slots are
-sized at 2.6 GiB and this machine holds eight.
+sized at 2.6 GiB and this machine holds eight. With both changes the same run of commit 59e9314 took
+75.8 minutes: the tt staircase started first, four staircase runs shared the eight slots, and the
+fifth followed the first to end.

@@ -21,9 +21,10 @@ built.
 ## Results
 
 Every figure below is from the schematic (junction areas and estimated wire loads, no layout) and from
-one run, named RUN below: `.ci/run` of commit 301a829 on a fresh clone with an empty HOME, on this
-eight-core machine on 2026-12-21. It ended `SIGNOFF OPEN`. The figures of its converter benches were
-first read in the same rehearsal of commit eb7a472, whose circuits and benches are the same.
+one run, named RUN below: `.ci/run` of commit 59e9314 on a fresh clone with an empty HOME, on an
+eight-core machine with 24 GB on 2026-12-21. It passed, and `signoff run` ended `SIGNOFF OPEN`. The
+commits after it change comments and documents only. The same run of commit eb7a472, whose circuits
+and staircase are the same, gave the same staircase figures.
 
 | row | limit | figure | corner or sample |
 |---|---|---|---|
@@ -37,9 +38,9 @@ first read in the same rehearsal of commit eb7a472, whose circuits and benches a
 | trim_residual (project) | no amplifier outside [0, 1 step) | tt 0 (met), slow 6, fast 3 | every corner |
 | trim_residual_mismatch (project) | as above | seed 1 14, seed 2 14 | tt |
 | fold_group_margin (project) | at least 10 ps | tt 58.6, slow 42.0, fast 56.9 ps (met) | every corner |
-| offset_trimmed | within 0.3 LSB | tt 0.49 and 0.64, slow 1.03 and 1.34, fast 0.45 and 0.40 LSB (seed 1 and seed 2) | both samples at every corner |
-| trim_range | margin at least 0 | tt 3.83 and 3.28, slow 1.14 and -0.49, fast 5.37 and 3.61 LSB | both samples at every corner |
-| vt_gain (stretch) | at least 1 ps/mV | tt 1.07 and 1.12, slow 0.83 and 0.97, fast 0.95 and 0.75 ps/mV | both samples at every corner |
+| offset_trimmed | within 0.3 LSB | tt 0.50 and 0.64, slow 0.99 and 1.39, fast 0.45 and 0.40 LSB (seed 1 and seed 2) | both samples at every corner |
+| trim_range | margin at least 0 | tt 3.83 and 3.28, slow 1.12 and -0.46, fast 5.37 and 3.61 LSB | both samples at every corner |
+| vt_gain (stretch) | at least 1 ps/mV | tt 1.06 and 1.12, slow 0.84 and 0.97, fast 0.95 and 0.75 ps/mV | both samples at every corner |
 | decision_time | at most 1.6 ns | 1.624 ns at T31 (T16 1.601, T32 1.619, T33 1.613, T1 1.527 ns), trims at the middle code | slow |
 | cal_cycles | at most 4,096 | 2,048 (met) | logic bench |
 | logic_bench, logic_reset | 0 | 0 and 0 (met); a stuck fine bit ends in done with range_flag at cycle 2,048 | logic bench |
@@ -65,11 +66,12 @@ amplifier whose own code stayed put moved by at most 0.15 ps at tt when the othe
 (design notes, "Trim steps with mismatch"). The converter still converts at every corner and with both
 samples, because the fold margin (31 ps or more) absorbs residuals of a few steps.
 
-RUN took 35,711 CPU seconds, about 595 core-minutes, against the budget of 200 (ci_budget in the
-pending list). The staircase takes most: 25,200 CPU seconds for its five runs, of which the tt run with
-its 400 MS/s ramp took 6,300. The six linearity runs took 7,700 and the timing run 1,600. A converter
-cycle costs 21 to 32 CPU seconds at about 290 time points, and a session holds up to 2.56 GB. The
-converter benches carry 115-minute bounds, not 30, because runs wait for memory slots.
+RUN took 75.8 minutes on eight cores and 31,693 CPU seconds, about 528 core-minutes, against the
+budget of 200 (ci_budget in the pending list). The staircase takes most: 22,800 CPU seconds for its
+five runs, of which the tt run with its 400 MS/s ramp took 5,400. The six linearity runs took 6,400
+and the timing run 1,400. A converter cycle costs 20 to 23 CPU seconds at about 290 time points, and a
+session holds up to 2.56 GB. The converter benches carry 115-minute bounds, not 30, because runs wait
+for memory slots.
 
 The figures are produced by `signoff`, which is required to sign off this design: only a run whose last
 line is `SIGNOFF PASS` is signed off. The current verdict is `SIGNOFF OPEN`: every row, part and fault not
