@@ -40,12 +40,18 @@ xq2bn outb qb vgnd vgnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 xq2bp outb qb vpwr vpwr sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reset edge, 2 ns to settle
 
 * trim bank
-* Each bit owns a pair of elements: the larger goes to node a and the smaller to node b when the
-* bit is 1, the other way round when it is 0. The total on the two nodes never changes with the
-* code, so trim moves the difference of the two edges and not their mean. The elements are
-* 1 x 2 um units whose partners are longer by 0.035 um times the bit weight, a step of 0.16 fF a
-* code at tt. Every element is always on one node and replaces a fixed load capacitor. Each switch is
-* 1.5 um per 4.95 fF of its element, so that every element lags the falling node alike.
+* Each bit owns a large and a small element on each node. A bit at 1 connects the large one on a
+* and the small one on b, a bit at 0 the other two, so the total on the two nodes never changes
+* with the code. Elements are switched at the bottom plate, which a pfet holds at vpwr with its
+* whole gate drive. Switches in series with the nodes lost their overdrive as the nodes fell, and
+* each switch's threshold then set its bit's weight.
+* Large elements are about 0.052 um times the bit weight longer than the 1 x 1 um small ones, a
+* step near 1.85 ps a code at tt, and each length is set from a 128-code sweep so that the carries
+* step alike. Both switches of a pair are equal, so their junctions cancel, and they widen with
+* the pair's total so that every pair lags its node alike.
+* An element turned off while its node is still precharging keeps that charge on its floating
+* plate, so the first evaluation after a change of the top bit reads up to 7 ps off at the slow
+* corner and the second 0.6 ps.
 xinv0n k0 c0 vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xinv0p k0 c0 vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xinv1n k1 c1 vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -60,48 +66,74 @@ xinv5n k5 c5 vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 p
 xinv5p k5 c5 vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xinv6n k6 c6 vgnd vgnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xinv6p k6 c6 vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcl0 l0 vgnd sky130_fd_pr__cap_mim_m3_1 w=1 l=2.035 mult=1
-xcs0 s0 vgnd sky130_fd_pr__cap_mim_m3_1 w=1 l=2 mult=1
-xla0 na k0 l0 vpwr sky130_fd_pr__pfet_01v8 w=1.52 l=0.15 ad=0.441 as=0.441 pd=3.62 ps=3.62
-xlb0 nb c0 l0 vpwr sky130_fd_pr__pfet_01v8 w=1.52 l=0.15 ad=0.441 as=0.441 pd=3.62 ps=3.62
-xsb0 nb k0 s0 vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsa0 na c0 s0 vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcl1 l1 vgnd sky130_fd_pr__cap_mim_m3_1 w=1 l=2.07 mult=1
-xcs1 s1 vgnd sky130_fd_pr__cap_mim_m3_1 w=1 l=2 mult=1
-xla1 na k1 l1 vpwr sky130_fd_pr__pfet_01v8 w=1.55 l=0.15 ad=0.449 as=0.449 pd=3.68 ps=3.68
-xlb1 nb c1 l1 vpwr sky130_fd_pr__pfet_01v8 w=1.55 l=0.15 ad=0.449 as=0.449 pd=3.68 ps=3.68
-xsb1 nb k1 s1 vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsa1 na c1 s1 vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcl2 l2 vgnd sky130_fd_pr__cap_mim_m3_1 w=1 l=2.14 mult=1
-xcs2 s2 vgnd sky130_fd_pr__cap_mim_m3_1 w=1 l=2 mult=1
-xla2 na k2 l2 vpwr sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xlb2 nb c2 l2 vpwr sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
-xsb2 nb k2 s2 vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsa2 na c2 s2 vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcl3 l3 vgnd sky130_fd_pr__cap_mim_m3_1 w=1 l=2.28 mult=1
-xcs3 s3 vgnd sky130_fd_pr__cap_mim_m3_1 w=1 l=2 mult=1
-xla3 na k3 l3 vpwr sky130_fd_pr__pfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98
-xlb3 nb c3 l3 vpwr sky130_fd_pr__pfet_01v8 w=1.7 l=0.15 ad=0.493 as=0.493 pd=3.98 ps=3.98
-xsb3 nb k3 s3 vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsa3 na c3 s3 vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcl4 l4 vgnd sky130_fd_pr__cap_mim_m3_1 w=1 l=2.56 mult=1
-xcs4 s4 vgnd sky130_fd_pr__cap_mim_m3_1 w=1 l=2 mult=1
-xla4 na k4 l4 vpwr sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 ad=0.548 as=0.548 pd=4.36 ps=4.36
-xlb4 nb c4 l4 vpwr sky130_fd_pr__pfet_01v8 w=1.89 l=0.15 ad=0.548 as=0.548 pd=4.36 ps=4.36
-xsb4 nb k4 s4 vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsa4 na c4 s4 vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcl5 l5 vgnd sky130_fd_pr__cap_mim_m3_1 w=1 l=3.12 mult=1
-xcs5 s5 vgnd sky130_fd_pr__cap_mim_m3_1 w=1 l=2 mult=1
-xla5 na k5 l5 vpwr sky130_fd_pr__pfet_01v8 w=2.28 l=0.15 ad=0.661 as=0.661 pd=5.14 ps=5.14
-xlb5 nb c5 l5 vpwr sky130_fd_pr__pfet_01v8 w=2.28 l=0.15 ad=0.661 as=0.661 pd=5.14 ps=5.14
-xsb5 nb k5 s5 vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsa5 na c5 s5 vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xcl6 l6 vgnd sky130_fd_pr__cap_mim_m3_1 w=1 l=4.24 mult=1
-xcs6 s6 vgnd sky130_fd_pr__cap_mim_m3_1 w=1 l=2 mult=1
-xla6 na k6 l6 vpwr sky130_fd_pr__pfet_01v8 w=3.06 l=0.15 ad=0.887 as=0.887 pd=6.7 ps=6.7
-xlb6 nb c6 l6 vpwr sky130_fd_pr__pfet_01v8 w=3.06 l=0.15 ad=0.887 as=0.887 pd=6.7 ps=6.7
-xsb6 nb k6 s6 vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xsa6 na c6 s6 vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+xla0 na ela0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1.055 mult=1
+xwla0 ela0 k0 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsa0 na esa0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=1
+xwsa0 esa0 c0 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xlb0 nb elb0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1.055 mult=1
+xwlb0 elb0 c0 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsb0 nb esb0 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=1
+xwsb0 esb0 k0 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+
+xla1 na ela1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1.105 mult=1
+xwla1 ela1 k1 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.53 l=0.15 ad=0.444 as=0.444 pd=3.64 ps=3.64
+xsa1 na esa1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=1
+xwsa1 esa1 c1 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.53 l=0.15 ad=0.444 as=0.444 pd=3.64 ps=3.64
+xlb1 nb elb1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1.105 mult=1
+xwlb1 elb1 c1 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.53 l=0.15 ad=0.444 as=0.444 pd=3.64 ps=3.64
+xsb1 nb esb1 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=1
+xwsb1 esb1 k1 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.53 l=0.15 ad=0.444 as=0.444 pd=3.64 ps=3.64
+
+xla2 na ela2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1.205 mult=1
+xwla2 ela2 k2 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsa2 na esa2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=1
+xwsa2 esa2 c2 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xlb2 nb elb2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1.205 mult=1
+xwlb2 elb2 c2 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xsb2 nb esb2 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=1
+xwsb2 esb2 k2 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+
+xla3 na ela3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1.42 mult=1
+xwla3 ela3 k3 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.73 l=0.15 ad=0.502 as=0.502 pd=4.04 ps=4.04
+xsa3 na esa3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=1
+xwsa3 esa3 c3 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.73 l=0.15 ad=0.502 as=0.502 pd=4.04 ps=4.04
+xlb3 nb elb3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1.42 mult=1
+xwlb3 elb3 c3 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.73 l=0.15 ad=0.502 as=0.502 pd=4.04 ps=4.04
+xsb3 nb esb3 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=1
+xwsb3 esb3 k3 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.73 l=0.15 ad=0.502 as=0.502 pd=4.04 ps=4.04
+
+xla4 na ela4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1.825 mult=1
+xwla4 ela4 k4 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.99 l=0.15 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xsa4 na esa4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=1
+xwsa4 esa4 c4 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.99 l=0.15 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xlb4 nb elb4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1.825 mult=1
+xwlb4 elb4 c4 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.99 l=0.15 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xsb4 nb esb4 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=1
+xwsb4 esb4 k4 vpwr vpwr sky130_fd_pr__pfet_01v8 w=1.99 l=0.15 ad=0.577 as=0.577 pd=4.56 ps=4.56
+
+xla5 na ela5 sky130_fd_pr__cap_mim_m3_1 w=1 l=2.65 mult=1
+xwla5 ela5 k5 vpwr vpwr sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+xsa5 na esa5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=1
+xwsa5 esa5 c5 vpwr vpwr sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+xlb5 nb elb5 sky130_fd_pr__cap_mim_m3_1 w=1 l=2.65 mult=1
+xwlb5 elb5 c5 vpwr vpwr sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+xsb5 nb esb5 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=1
+xwsb5 esb5 k5 vpwr vpwr sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62
+
+xla6 na ela6 sky130_fd_pr__cap_mim_m3_1 w=1 l=4.305 mult=1
+xwla6 ela6 k6 vpwr vpwr sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.04 as=1.04 pd=7.78 ps=7.78
+xsa6 na esa6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=1
+xwsa6 esa6 c6 vpwr vpwr sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.04 as=1.04 pd=7.78 ps=7.78
+xlb6 nb elb6 sky130_fd_pr__cap_mim_m3_1 w=1 l=4.305 mult=1
+xwlb6 elb6 c6 vpwr vpwr sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.04 as=1.04 pd=7.78 ps=7.78
+xsb6 nb esb6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=1
+xwsb6 esb6 k6 vpwr vpwr sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.04 as=1.04 pd=7.78 ps=7.78
+
+* fixed load
+* sets the node near 70 fF so that the gain and the step stay those of the earlier bank
+xfa na vgnd sky130_fd_pr__cap_mim_m3_1 w=4 l=3.4 mult=1
+xfb nb vgnd sky130_fd_pr__cap_mim_m3_1 w=4 l=3.4 mult=1
 
 * estimated wire load
 cwa na vgnd 4f
@@ -111,5 +143,35 @@ cwqb qb vgnd 1f
 cwoa outa vgnd 2f
 cwob outb vgnd 2f
 cwt cs vgnd 2f
+
+* bottom plates, met3 and the wire to the switch
+cwela0 ela0 vgnd 0.16f
+cwesa0 esa0 vgnd 0.15f
+cwelb0 elb0 vgnd 0.16f
+cwesb0 esb0 vgnd 0.15f
+cwela1 ela1 vgnd 0.16f
+cwesa1 esa1 vgnd 0.15f
+cwelb1 elb1 vgnd 0.16f
+cwesb1 esb1 vgnd 0.15f
+cwela2 ela2 vgnd 0.16f
+cwesa2 esa2 vgnd 0.15f
+cwelb2 elb2 vgnd 0.16f
+cwesb2 esb2 vgnd 0.15f
+cwela3 ela3 vgnd 0.17f
+cwesa3 esa3 vgnd 0.15f
+cwelb3 elb3 vgnd 0.17f
+cwesb3 esb3 vgnd 0.15f
+cwela4 ela4 vgnd 0.19f
+cwesa4 esa4 vgnd 0.15f
+cwelb4 elb4 vgnd 0.19f
+cwesb4 esb4 vgnd 0.15f
+cwela5 ela5 vgnd 0.23f
+cwesa5 esa5 vgnd 0.15f
+cwelb5 elb5 vgnd 0.23f
+cwesb5 esb5 vgnd 0.15f
+cwela6 ela6 vgnd 0.31f
+cwesa6 esa6 vgnd 0.15f
+cwelb6 elb6 vgnd 0.31f
+cwesb6 esb6 vgnd 0.15f
 
 .ends vtamp

@@ -295,6 +295,38 @@ difference. The largest single step, 6.2 ps, is 3.4 times the amplifier's mean s
 mismatch work: the weights of the low bits must not rest on the difference of two large switched
 elements, and the carries need a unary segment or a step check at cap_high and cap_low.
 
+Trim switches in series with the nodes
+--------------------------------------
+
+A sweep of all 128 codes found the cause of the uneven steps. It was made with a deck like that of
+the trim_bank bench, run outside signoff on eight amplifiers with every input and tap at 1.1 V, 5 fF
+on each squarer output, and every code held three cycles and read on the third (tt). With mismatch
+(seed 1) the bank of the previous cut stepped between -5.3 and 6.6 ps a code against a mean of
+1.8 ps, 3.8 steps short and 2.6 steps long at its carries, and the same deck
+with ideal capacitors in place of the MIM elements kept the same spread. The kit's MIM mismatch is
+0.47% over the square root of the area, about 0.01 fF for a 1 x 1 um element, so the capacitors were
+never the cause. The switches were. Each one sat between a node and its element, with its bulk at
+vpwr and its source on the falling node, so near the squarer's threshold it was nearly off, and each
+switch's threshold decided how much of its element still followed the node. The same effect had
+earlier collapsed the step at the slow corner and turned the top bit the wrong way.
+
+The switches now sit at the elements' bottom plates, where a pfet holds the plate at vpwr with
+1.8 V of gate drive whatever the node does, and each node keeps its own large and small element of
+every bit. The same sweep of the final bank (seed 1, eight amplifiers) gives steps of 0.84 to
+3.18 ps, within -0.55 and +0.79 steps of the mean, with no reversal. Scaling each
+switch with its own element made the top bit 3.5% heavy, because the large element's wider switch
+put more junction in series with it when off. Equal switches for both elements of a pair cancel the
+junctions, and widening them with the pair's total keeps every pair's lag alike. The lengths were
+then set from the nominal sweeps at the three corners, which give carries within -0.29 and +0.24
+steps at tt, -0.37 and +0.48 at the slow corner and -0.60 and +0.26 at the fast one.
+
+A plate left floating keeps the charge it had when its switch opened. The logic changes the code
+just after the falling edge, while the node is still precharging, so the first evaluation after a
+change of the top bit reads off by up to 1.6 ps at tt and 7.3 ps at the slow corner, and the second
+by 0.2 and 0.6 ps (trim_bank, codes 63 to 64 and 15 to 16). The own-step decks now hold each code
+for two cycles and read the second, every tied segment of the converter benches already repeats its
+first cycle, and the logic decides each bit by a majority of three conversions.
+
 Path fits from two points
 -------------------------
 

@@ -24,15 +24,17 @@ make targets whose results are recorded in the README.
      - Trim step near 0.14 LSB at tt and at most 0.25 LSB at every corner. Every bench sets codes
        with the calibration logic's rule (``kanfold.calibration.search``: seven offset-binary
        decisions, most significant first, truncation), never the nearest code.
-     - linearity (offset_trimmed, CI); tests/test_calibration.py (truncation known answers, CI)
+     - linearity (offset_trimmed, CI); trim_bank (trim_step, the worst of the 127 steps at T1 and
+       T33, every corner, CI); tests/test_calibration.py (truncation known answers, CI)
    * - R2
      - The outer amplifiers and the cap corners set the step: at T1 one gate per side is below
        threshold and cap_high makes the unit 3.46 fF.
      - serious
      - vcm raised to 1.1 V so that every input gate keeps overdrive at the slow corner; the step
        is measured for every amplifier at every corner and the bank is sized from the worst.
-     - linearity (trim_range, step of every amplifier at tt, slow and fast, CI); timing (T1 and
-       T63 among its transitions, CI)
+     - linearity (trim_range, step of every amplifier at tt, slow and fast, CI); trim_bank
+       (trim_step at T1, with cap_high at the slow corner and cap_low at the fast one, CI); timing
+       (T1 and T63 among its transitions, CI)
    * - R3
      - The floating hold nodes drift against the held taps while the amplifiers fire (110 to
        140 mV estimated).
@@ -173,10 +175,13 @@ make targets whose results are recorded in the README.
      - README CI figures; ci_budget in the pending list while it does not hold
    * - C5
      - With mismatch the trim bank's single-code steps range from 0.1 to 6.2 ps against a mean
-       of 1.8 ps (the largest at a five-bit carry, about 0.3 LSB), because each bit's weight is
-       the difference of two switched elements of nearly equal size. The truncation rule then
-       leaves residuals of up to 2.5 steps, and R1's bound on the worst step fails.
+       of 1.8 ps (the largest at a five-bit carry, about 0.3 LSB). The switches sat between the
+       nodes and the elements and were nearly off near the squarer's threshold, so each switch's
+       threshold set its bit's weight. The truncation rule then leaves residuals of up to 2.5
+       steps, and R1's bound on the worst step fails.
      - serious
-     - Not fixed here. The bank is redesigned in the mismatch work, so that the low bits do not
-       rest on such a difference and the carries are checked at cap_high and cap_low.
-     - staircase (trim_residual_mismatch, pending, and check_move_max_ps, CI)
+     - The elements are switched at their bottom plates by pfets with full gate drive, and each
+       node keeps its own large and small element of every bit. A 128-code sweep with mismatch
+       (tt, seed 1, eight amplifiers) gives 0.84 to 3.18 ps a code and no reversal.
+     - trim_bank (trim_step at T1 and T33, every corner, CI); staircase (trim_residual and
+       trim_residual_mismatch, CI)

@@ -9,6 +9,7 @@ from kanfold import converter as cv, measure, table
 SEGMENTS = 4
 MID_CODE = 64
 TIE_CODES = (48, 80)
+TIE_REPEAT = 2
 CLEARANCE_LSB = 4.0
 WARM_UP = 2
 LOAD = "3f"
@@ -123,10 +124,14 @@ SAVES = ("v(fa)", "v(fb)", "v(q)", "v(clk)", "i(vdd)")
 
 
 def run(text, folder, name):
+    return run_deck(text, folder, name, "fold_group.data", SAVES)
+
+
+def run_deck(text, folder, name, data_name, saves):
     folder = Path(folder)
     deck_path = folder / f"{name}.sp"
     log_path = folder / f"{name}.log"
-    data_path = folder / "fold_group.data"
+    data_path = folder / data_name
     deck_path.write_text(text)
     data_path.unlink(missing_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -135,7 +140,7 @@ def run(text, folder, name):
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     log_path.write_text(done.stdout + done.stderr)
     check_log(done.stdout + done.stderr, done.returncode, log_path)
-    data = measure.read_wrdata(data_path, SAVES, single_scale=True)
+    data = measure.read_wrdata(data_path, saves, single_scale=True)
     data_path.rename(folder / f"{name}.data")
     return data, cpu
 
@@ -189,21 +194,23 @@ def own_step(dt_low, dt_high, code_low, code_high, segment):
 
 
 def tie_cycles(group):
+    # each tie code is held for two cycles and read on the second, because a floating bottom plate
+    # of the trim bank carries the last code's charge through the first evaluation after a change
     cycles = []
     for segment, a in enumerate(amplifiers(group)):
         for code in TIE_CODES:
             codes = [MID_CODE] * SEGMENTS
             codes[segment] = code
-            cycles.append(Cycle(x=cv.amplifier_transition(a), codes=tuple(codes)))
+            cycles += [Cycle(x=cv.amplifier_transition(a), codes=tuple(codes))] * TIE_REPEAT
     return cycles
 
 
 def steps_from(data, timing, start, group, vdd):
     steps = {}
     for segment, a in enumerate(amplifiers(group)):
-        n = start + segment * len(TIE_CODES)
+        n = start + (segment * len(TIE_CODES) + 1) * TIE_REPEAT - 1
         low = cycle_dt(data, timing, n, vdd)
-        high = cycle_dt(data, timing, n + 1, vdd)
+        high = cycle_dt(data, timing, n + TIE_REPEAT, vdd)
         steps[a] = own_step(low, high, TIE_CODES[0], TIE_CODES[1], segment)
     return steps
 
@@ -236,7 +243,7 @@ def main():
     print(f"fold_margin_ps = {fold_margin(xs, codes, dts, bit):.3f}")
     steps = steps_from(data, timing, ties, group, vdd)
     for segment, a in enumerate(amplifiers(group)):
-        dt = polarity(segment) * cycle_dt(data, timing, ties + len(TIE_CODES) * SEGMENTS + segment, vdd)
+        dt = polarity(segment) * cycle_dt(data, timing, ties + len(TIE_CODES) * TIE_REPEAT * SEGMENTS + segment, vdd)
         print(f"step_ps_a{a} = {steps[a]:.4f}")
         print(f"untrimmed_dt_ps_a{a} = {dt:.3f}")
     print(f"step_min_ps = {min(steps.values()):.4f}")

@@ -68,3 +68,24 @@ def test_log_check_fails_on_errors():
         foldgroup.check_log("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n", 0, "x")
     with pytest.raises(foldgroup.SimulationError):
         foldgroup.check_log("", 1, "x")
+
+
+def test_tie_cycles_hold_each_code_for_two_cycles():
+    cycles = foldgroup.tie_cycles(1)
+    assert len(cycles) == foldgroup.SEGMENTS * len(foldgroup.TIE_CODES) * foldgroup.TIE_REPEAT
+    assert [cycle.codes[2] for cycle in cycles[8:12]] == [48, 48, 80, 80]
+    assert all(cycle.codes[0] == foldgroup.MID_CODE for cycle in cycles[4:])
+
+
+def test_steps_read_the_second_cycle_of_each_tie(monkeypatch):
+    # a first cycle off by 30 ps must not reach the step
+    start = 2
+    readings = {}
+    for segment in range(foldgroup.SEGMENTS):
+        first = start + segment * len(foldgroup.TIE_CODES) * foldgroup.TIE_REPEAT
+        low, high = 16.0 + segment, -16.0 - 3 * segment
+        readings.update({first: low + 30.0, first + 1: low, first + 2: high - 30.0, first + 3: high})
+    monkeypatch.setattr(foldgroup, "cycle_dt", lambda data, timing, n, vdd: readings[n])
+    steps = foldgroup.steps_from(None, None, start, 0, 1.8)
+    expected = [(16.0 + s - (-16.0 - 3 * s)) / 32 * foldgroup.polarity(s) for s in range(4)]
+    assert [steps[a] for a in foldgroup.amplifiers(0)] == pytest.approx(expected)
