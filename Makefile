@@ -1,11 +1,14 @@
 CONFIG := signoff/kanfold.toml
 CORNERS := tt slow fast
 
-.PHONY: all typical corners linearity timing blocks fold-group cal unit test signoff clean
+.PHONY: all typical corners linearity timing blocks fold-group bank cal unit test signoff clean
 
 all: unit
 
-typical:
+typibank:
+	for corner in $(CORNERS); do signoff sim $(CONFIG) trim_bank --corner $$corner || exit 1; done
+
+cal:
 	signoff sim $(CONFIG) staircase --corner tt
 
 corners:
@@ -25,6 +28,9 @@ blocks:
 
 fold-group:
 	for corner in $(CORNERS); do signoff sim $(CONFIG) fold_group --corner $$corner || exit 1; done
+
+bank:
+	for corner in $(CORNERS); do signoff sim $(CONFIG) trim_bank --corner $$corner || exit 1; done
 
 cal:
 	SIGNOFF_DIR=build/cal python3 -m kanfold.logic

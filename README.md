@@ -84,6 +84,7 @@ met or not built yet stands in `signoff/pending` with its figure and reason, and
 | `make typical` | the whole converter at 250 MS/s and 400 MS/s at the typical corner (`signoff sim signoff/kanfold.toml staircase --corner tt`) |
 | `make test` | the unit tests, then `signoff run` on every configuration in `signoff/` (the CI job) |
 | `make fold-group` | fold group 0 at tt, slow and fast, the deck to iterate the squarers, gates and trim bank on |
+| `make bank` | the trim bank alone at T1 and T33, every code held three cycles, at tt, slow and fast |
 | `make cal` | the calibration logic's Icarus bench |
 | `make corners`, `make linearity`, `make timing`, `make blocks` | single benches at their corners, while designing |
 
