@@ -5,10 +5,7 @@ CORNERS := tt slow fast
 
 all: unit
 
-typibank:
-	for corner in $(CORNERS); do signoff sim $(CONFIG) trim_bank --corner $$corner || exit 1; done
-
-cal:
+typical:
 	signoff sim $(CONFIG) staircase --corner tt
 
 corners:
