@@ -131,7 +131,7 @@ xsb6 nb esb6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1 mult=1
 xwsb6 esb6 k6 vpwr vpwr sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.04 as=1.04 pd=7.78 ps=7.78
 
 * fixed load
-* sets the node near 70 fF so that the gain and the step stay those of the earlier bank
+* sets the node near 70 fF at tt, and with it the step of about 1.85 ps a code
 xfa na vgnd sky130_fd_pr__cap_mim_m3_1 w=4 l=3.4 mult=1
 xfb nb vgnd sky130_fd_pr__cap_mim_m3_1 w=4 l=3.4 mult=1
 

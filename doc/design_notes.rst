@@ -327,6 +327,22 @@ by 0.2 and 0.6 ps (trim_bank, codes 63 to 64 and 15 to 16). The own-step decks n
 for two cycles and read the second, every tied segment of the converter benches already repeats its
 first cycle, and the logic decides each bit by a majority of three conversions.
 
+Slower decisions with the bottom-plate bank
+-------------------------------------------
+
+The CI rehearsal of the bottom-plate bank (commit 799a827, stopped before its last staircase run)
+met trim_range at every corner and both samples and brought the mismatch residuals from 14 to 1
+with seed 1, but decision_time rose from 1.624 to 1.813 ns at the slow corner and the smallest
+path gain fell from 1.06 to 0.64 ps/mV at tt. At tt the squared edge of a lone amplifier came 40 ps
+earlier than with the old bank (sweeps of one amplifier alone, code 64), and the slow corner has not yet been
+compared in the same deck. The likely cause, not yet confirmed by a run, is the kit's cap_high: it
+adds 11.5% to the MIM's area capacitance and 0.095 um to each dimension of an element, which grows a
+1 x 1 um element by about a third, and most of each node's 70 fF is now MIM (design review C10).
+The fixed capacitor is the part to cut, once the node is budgeted at cap_high.
+offset_trimmed also grew at the slow and fast corners (3.36 and 1.79 LSB at worst), with the
+amplifiers at T1 to T7 ending below their transitions. That is not explained yet and stays with
+the row in the pending list.
+
 Path fits from two points
 -------------------------
 

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design by reviewers who had no part in it (R1 to R9), and a second
 reading of the plan found four more cases (C1 to C4). The first cut was then reviewed on its own
 netlists (R10 to R18), and the plan was revised for each finding. The staircase's own passes found
-C5 in the second cut. Each row gives the failing case, its severity, what the design does about it
+C5 in the second cut, and the work on the decision path and the sampler found C6 to C9 in the
+benches and blocks. The bank that fixes C5 was reviewed again from the specification and its own
+plan (C10 to C14). Each row gives the failing case, its severity, what the design does about it
 and the test or run that covers it. "CI" marks a check that runs in every CI run; the others are
 make targets whose results are recorded in the README.
 
@@ -185,3 +187,75 @@ make targets whose results are recorded in the README.
        (tt, seed 1, eight amplifiers) gives 0.84 to 3.18 ps a code and no reversal.
      - trim_bank (trim_step at T1 and T33, every corner, CI); staircase (trim_residual and
        trim_residual_mismatch, CI)
+   * - C6
+     - The converter benches load every output pin with 10 fF, while the arbiter's output buffer
+       and its block bench assume 20 fF of pin and back-end flip-flop, so decision_time is
+       measured with the lighter load.
+     - major
+     - Not fixed here. The converter benches take 20 fF together with the faster hold latch
+       that the decision-time work brings.
+     - timing (decision_time, pending, CI)
+   * - C7
+     - The dummy coarse load on amplifier 31 ends in 3 fF, where an arbiter input measures
+       3.86 fF, so amplifier 31's load differs from that of amplifiers 7, 15 and 23.
+     - minor
+     - Not fixed here. The dummy's output reaches amplifier 31 only through the buffer's
+       gate-drain capacitance, and it is set to 3.9 fF with the next change to the folding block.
+     - staircase and fold_group (group 7 in the own-step decks, CI)
+   * - C8
+     - While the sampler holds, an input change still reaches the held difference at 17 to 20%,
+       because the sampling devices' wells sit on the node that follows the pin until the
+       amplifiers decide. No bench exercises it, and it bears on SNDR near Nyquist.
+     - major
+     - Not fixed here. The sampler's rework for R15 takes it with the wells' connection, and a
+       hold-feedthrough figure joins the sampler bench.
+     - none yet (sampler_block gains the figure with the rework)
+   * - C9
+     - The sampler bench's 32 stand-in amplifier inputs present 3.2 to 4.6 fF per hold input,
+       where a vtamp input presents 4.8 to 5.0 fF, so the hold nodes are about 53 fF light at
+       the slow corner and sampler_track reads optimistic.
+     - major
+     - Not fixed here. The stand-ins are resized to the vtamp input with the sampler's rework.
+     - sampler_block (sampler_track, pending at the slow corner, CI)
+   * - C10
+     - At cap_high the capacitors on a node add up to 77 fF at the extreme code before the off
+       elements and the amplifier's own devices count, so the node passes 80 fF at the slow
+       corner (84.6 fF at code 64 and 93.1 fF at code 127 on the reviewer's stand-in
+       amplifier).
+     - major
+     - Not fixed here. The node is budgeted at cap_high and the extreme codes, the fixed
+       capacitor shrinks and the length unit is set again.
+     - none yet (a node-capacitance figure joins trim_bank)
+   * - C11
+     - With the kit's MIM mismatch a carry into bit k switches 4(k+1) elements, so the major
+       carry spreads by 0.28 code (sigma). Over 32 amplifiers the worst step reaches about 1.6
+       times the nominal, so a nominal 0.15 LSB step passes 0.25 LSB with a probability near
+       0.33. trim_step judges the nominal bank only.
+     - major
+     - Not fixed here. The nominal step falls to about 0.125 LSB at the worst corner and
+       amplifier, with the range checked again, and the worst mismatched step of all 32
+       amplifiers is reported at every corner.
+     - staircase (trim_residual_mismatch, pending, CI); trim_bank (nominal only, CI)
+   * - C12
+     - Truncation leaves a residual in [0, 1 step), so a worst step of 0.24 LSB, 0.05 LSB of
+       second-read error and the plate state of C13 fill the 0.3 LSB budget of offset_trimmed
+       with nothing left for the path fit.
+     - major
+     - Not fixed here. A half-step bias on one node would centre the residual on zero; the
+       benches' residual rows then move with it.
+     - linearity (offset_trimmed, pending, CI)
+   * - C13
+     - A plate switched off while its node is still precharging is lifted above vpwr and stays
+       there for many cycles (2.1 V after 25 cycles at tt), so a code set by the logic reads 0.06
+       to 0.11 code away from the same code applied as a pin from the operating point.
+     - minor
+     - Not fixed here. The trim register changes once the nodes are at vdd, or the pin benches
+       apply each code through one preceding change at the same clock phase.
+     - none yet
+   * - C14
+     - Lengths of 1 + 0.052 * 2^b um are off the 5 nm grid.
+     - minor
+     - The schematic's lengths are on the grid (1.055 to 4.305 um), and the sweeps that set them
+       ran on those values.
+     - trim_bank (CI)
+
