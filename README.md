@@ -21,27 +21,28 @@ built.
 ## Results
 
 Every figure below is from the schematic (junction areas and estimated wire loads, no layout) and from
-one run, named RUN below: `.ci/run` of commit 59e9314 on a fresh clone with an empty HOME, on an
-eight-core machine with 24 GB on 2026-12-21. It passed, and `signoff run` ended `SIGNOFF OPEN`. The
-commits after it change comments and documents only. The same run of commit eb7a472, whose circuits
-and staircase are the same, gave the same staircase figures.
+one run, named RUN below: `.ci/run` of commit 16b23f8 on a fresh clone with an empty HOME, on an
+eight-core machine with 24 GB on 2026-12-21. It passed, and `signoff run` ended `SIGNOFF OPEN`.
+The commit after it adds these results and changes no circuit, bench or list. A stopped rehearsal of
+commit 799a827, with the same circuits and benches, gave the same figures for every run it finished.
 
 | row | limit | figure | corner or sample |
 |---|---|---|---|
 | convert_typical | 0 bad codes | 0 of 68 (met) | tt |
 | convert_corners | 0 bad codes | 0 at tt, slow and fast (met) | every corner |
 | convert_mismatch | 0 bad codes | 0 with seed 1 and seed 2 (met) | tt |
-| power | at most 8 mW | 6.36 mW (met); 5.32 mW at slow, 7.70 mW at fast | tt |
-| convert_400 (stretch) | 0 bad codes | 4 of 68 | tt |
-| fold_margin (project) | at least 10 ps | tt 50.2, slow 31.4, fast 46.9 ps (met) | every corner |
-| fold_margin_mismatch (project) | at least 10 ps | seed 1 42.3, seed 2 42.9 ps (met) | tt |
-| trim_residual (project) | no amplifier outside [0, 1 step) | tt 0 (met), slow 6, fast 3 | every corner |
-| trim_residual_mismatch (project) | as above | seed 1 14, seed 2 14 | tt |
-| fold_group_margin (project) | at least 10 ps | tt 58.6, slow 42.0, fast 56.9 ps (met) | every corner |
-| offset_trimmed | within 0.3 LSB | tt 0.50 and 0.64, slow 0.99 and 1.39, fast 0.45 and 0.40 LSB (seed 1 and seed 2) | both samples at every corner |
-| trim_range | margin at least 0 | tt 3.83 and 3.28, slow 1.12 and -0.46, fast 5.37 and 3.61 LSB | both samples at every corner |
-| vt_gain (stretch) | at least 1 ps/mV | tt 1.06 and 1.12, slow 0.84 and 0.97, fast 0.95 and 0.75 ps/mV | both samples at every corner |
-| decision_time | at most 1.6 ns | 1.624 ns at T31 (T16 1.601, T32 1.619, T33 1.613, T1 1.527 ns), trims at the middle code | slow |
+| power | at most 8 mW | 6.88 mW (met); 6.37 mW at slow, 7.50 mW at fast | tt |
+| convert_400 (stretch) | 0 bad codes | 0 of 68 | tt |
+| fold_margin (project) | at least 10 ps | tt 34.3, slow 36.0, fast 27.6 ps (met) | every corner |
+| fold_margin_mismatch (project) | at least 10 ps | seed 1 33.3, seed 2 30.2 ps (met) | tt |
+| trim_residual (project) | no amplifier outside [0, 1 step) | tt 5, slow 6, fast 0 | every corner |
+| trim_residual_mismatch (project) | as above | seed 1 1, seed 2 1 | tt |
+| trim_step (project) | at most 0.25 LSB | tt 0.159, slow 0.137, fast 0.157 LSB (met) | every corner |
+| fold_group_margin (project) | at least 10 ps | tt 47.0, slow 64.6, fast 35.1 ps (met) | every corner |
+| offset_trimmed | within 0.3 LSB | tt 0.52 and 0.49, slow 2.15 and 3.36, fast 1.79 and 0.70 LSB (seed 1 and seed 2) | both samples at every corner |
+| trim_range | margin at least 0 | tt 4.16 and 4.00, slow 2.42 and 1.88, fast 3.58 and 3.28 LSB (met) | both samples at every corner |
+| vt_gain (stretch) | at least 1 ps/mV | tt 0.64 and 0.72, slow 0.57 and 0.84, fast 0.43 and 0.59 ps/mV | both samples at every corner |
+| decision_time | at most 1.6 ns | 1.813 ns at T31 (T1 1.702, T2 1.710, T16 1.782, T32 1.809, T33 1.804, T63 1.708 ns), trims at the middle code | slow |
 | cal_cycles | at most 4,096 | 2,048 (met) | logic bench |
 | logic_bench, logic_reset | 0 | 0 and 0 (met); a stuck fine bit ends in done with range_flag at cycle 2,048 | logic bench |
 | arbiter_decisions, arbiter_hold, arbiter_reset | 0 | 0 (met) | every corner |
@@ -52,26 +53,28 @@ and staircase are the same, gave the same staircase figures.
 | dnl, inl, sndr, model_agreement | see the limits file | not built (model) | |
 | cal_cosim, flow rows | see the limits file | not built (co-simulation and flow) | |
 
-Both planted faults were caught: fault_circuit took fold_group_margin to -192 ps at slow, and
-fault_logic gave 148 failures in the logic bench. Beside the rows, the fold-group deck gives each
-amplifier's own step at the arbiter: 1.74 to 1.92 ps a code at tt, 1.10 to 1.37 ps at the slow corner
-and 1.86 to 2.00 ps at the fast one. The trimmed codes lie between 52 and 74 at tt and between 30 and 90
-over all five staircase runs.
+Both planted faults were caught: fault_circuit took fold_group_margin to -222 ps at slow, and
+fault_logic gave 148 failures in the logic bench. Beside the rows, the staircase's own-step decks give each amplifier's step at
+the arbiter: 1.69 to 1.85 ps a code at tt, 1.66 to 1.85 ps at the slow corner and 1.33 to 1.48 ps at
+the fast one. The trim_bank bench gives a gain of 12.9 ps/LSB at T1 and 17.9 ps/LSB at T33 at tt, a
+trim range of 12.9 LSB or more at tt, 8.4 LSB at the slow corner and 14.8 LSB at the fast one, and
+single-code steps within -0.54 and +0.57 of the mean step at every corner.
 
-Without mismatch the refine pass changed 2 codes at tt, 7 at fast and 24 at slow, where the middle-code
-pass left the probe codes up to 43 codes from the final ones. With mismatch the bank's steps are far from
-uniform: a single code moved an amplifier by 0.1 to 6.2 ps against a mean step of 1.8 ps, and that, not
-coupling between amplifiers, is what leaves 14 residuals outside the bound with either seed. An
-amplifier whose own code stayed put moved by at most 0.15 ps at tt when the others changed theirs
-(design notes, "Trim steps with mismatch"). The converter still converts at every corner and with both
-samples, because the fold margin (31 ps or more) absorbs residuals of a few steps.
+The trim bank now switches its elements at their bottom plates (design notes, "Trim switches in
+series with the nodes"). Against the previous bank it meets trim_range at every corner and sample,
+brings the mismatch residuals with seed 1 from 14 to 1, and runs the 400 MS/s staircase with no
+bad code. It also made decision_time worse at the slow corner (1.813 against 1.624 ns),
+offset_trimmed worse at the slow and fast corners, the path gain lower and the power at tt higher by
+0.5 mW. The likely cause of the slower decisions, MIM that grows at cap_high and now carries most of
+each node, is design review row C10, and the offset growth at T1 to T7 is not explained yet (design
+notes, "Slower decisions with the bottom-plate bank").
 
-RUN took 75.8 minutes on eight cores and 31,693 CPU seconds, about 528 core-minutes, against the
-budget of 200 (ci_budget in the pending list). The staircase takes most: 22,800 CPU seconds for its
-five runs, of which the tt run with its 400 MS/s ramp took 5,400. The six linearity runs took 6,400
-and the timing run 1,400. A converter cycle costs 20 to 23 CPU seconds at about 290 time points, and a
-session holds up to 2.56 GB. The converter benches carry 115-minute bounds, not 30, because runs wait
-for memory slots.
+RUN took 78.9 minutes on eight cores and 33,513 CPU seconds, about 559 core-minutes, against the
+budget of 200 (ci_budget in the pending list). The staircase takes most: its five runs took 4,530 to
+5,600 CPU seconds each in the converter and 290 each in their own-step decks. The six linearity runs
+took about 1,350 each with their decks, the timing run 1,520 and the trim_bank runs about 190 a
+corner. A converter cycle costs 22 to 25 CPU seconds, and a session holds up to 2.56 GB. The
+converter benches carry 115-minute bounds, not 30, because runs wait for memory slots.
 
 The figures are produced by `signoff`, which is required to sign off this design: only a run whose last
 line is `SIGNOFF PASS` is signed off. The current verdict is `SIGNOFF OPEN`: every row, part and fault not
@@ -123,7 +126,7 @@ range_flag.
 |---|---|---|---|
 | circuits/sampler.spice | sampler | isolation, sampling, dummy and calibration transmission gates per side (nmos in p-wells over deep n-well, bodies tied to the driven node), one-hot tap mux, clock drivers | 226 |
 | circuits/ladder.spice | ladder | 64 res_high_po segments (w 5.73 um, l 0.5 um, 7 in parallel), about 0.43 mA at tt | 0 |
-| circuits/vtamp.spice | vtamp | four-input precharged amplifier with cascodes and hold-charge compensation, a two-inverter squarer on each output, and a trim bank of seven element pairs that swap between the two nodes, so the total load never changes with the code | 61 |
+| circuits/vtamp.spice | vtamp | four-input precharged amplifier with cascodes and hold-charge compensation, a two-inverter squarer on each output, and a trim bank with a large and a small MIM element of every bit on each node, switched at their bottom plates, so the total load never changes with the code | 61 |
 | circuits/vtamp_array.spice | vtamp_array | 32 amplifiers and a four-stage clock tree, one branch per segment | 1,972 |
 | circuits/folding.spice | fold_gates, interp, folding | two gate levels per fold group with symmetric series stacks, 16 interpolating inverter pairs, coarse buffers and a matching dummy on the fourth amplifier of group 7 | 36, 8, 432 |
 | circuits/arbiter.spice | arbiter | NAND arbiter, clock-gated OAI21 hold latch, output buffer | 23 |
@@ -137,7 +140,8 @@ range_flag.
 | staircase | command (`kanfold.staircase`) | whole converter: each amplifier's own step from the fold-group decks of all eight groups, a middle-code pass tied at every fourth amplifier, probe codes by the calibration rule, a probe pass tied at every amplifier, codes from the probe and the own step by the same rule, a refine pass that applies the rule again at every amplifier, a check pass whose residuals must lie in [0, 1 step), then the 64 code centres and two inputs beyond each end at 250 MS/s (and at 400 MS/s at tt), read on the next rising edge |
 | linearity | command (`kanfold.linearity`) | whole converter from the pins, on two workers: 17 inputs 4 LSB apart put one point 1 LSB and one 3 LSB from every amplifier's transition, read on its own fine arbiter; zero fits before trim, codes by the rule, zero fits after trim |
 | timing | command (`kanfold.timing`) | whole converter: the zero of T1, T2, T16, T31, T32, T33 and T63 is fitted over 12 LSB and again over 2 LSB, then inputs 0.5 LSB either side of it toggle the bit; the largest delay from clk to the fine pin |
-| fold_group | command (`kanfold.foldgroup`) | fold group 0: four amplifiers with squarers and trim banks, the group's gates, its direct interpolator with the loads of its neighbours, and its arbiter, from the ladder and a 50 ohm source; the 64 code centres, then each amplifier at its tap with codes 48 and 80 and the others at 64 |
+| fold_group | command (`kanfold.foldgroup`) | fold group 0: four amplifiers with squarers and trim banks, the group's gates, its direct interpolator with the loads of its neighbours, and its arbiter, from the ladder and a 50 ohm source; the 64 code centres, then each amplifier at its tap with codes 48 and 80, each held two cycles and read on the second, and the others at 64 |
+| trim_bank | command (`kanfold.trimbank`) | the amplifiers at T1 and T33 alone, from the ladder and a 50 ohm source, each at its own transition: all 128 codes held three cycles and read on the third, then 0.5 LSB either side of the transition at code 64 for the gain; the largest single-code step in LSB |
 | logic | command (`kanfold.logic`) | the calibration logic in Icarus around a behavioural converter with fixed-seed offsets, steps, coupling and decision noise; codes against the truncation rule, cycles to done, unknown outputs after reset, and a stuck fine bit that must end in done with range_flag |
 | sampler_block, arbiter_block | decks | the sampler with the ladder, and one arbiter, against their own budgets |
 
