@@ -43,14 +43,8 @@ def trim_bits(code):
     return [(code >> bit) & 1 for bit in range(cv.TRIM_BITS - 1, -1, -1)]
 
 
-def deck(group, cycles, vdd, header, netlist, title, max_step):
-    timing = cv.Timing(cycles)
-    n = len(cycles)
-    change = [0.0] + [timing.fall(i - 1) - cv.INPUT_LEAD for i in range(1, n)]
-    logic = [0.0] + [timing.fall(i - 1) + cv.LOGIC_DELAY for i in range(1, n)]
-    lines = [title, f".include {header}", f".include {netlist}", ".options klu bypass=1"]
-
-    lines += ["", "* supply and references"]
+def references_and_clock(timing, vdd):
+    lines = ["", "* supply and references"]
     lines.append(f"vdd vpwr 0 {vdd}")
     lines.append(f"vrefp vrefp 0 {cv.VCM + 0.2}")
     lines.append(f"vrefn vrefn 0 {cv.VCM - 0.2}")
@@ -64,6 +58,17 @@ def deck(group, cycles, vdd, header, netlist, title, max_step):
     lines.append("xck1n ck1 clk 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58")
     lines.append("xck2p cka ck1 vpwr vpwr sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58")
     lines.append("xck2n cka ck1 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58")
+    return lines
+
+
+def deck(group, cycles, vdd, header, netlist, title, max_step):
+    timing = cv.Timing(cycles)
+    n = len(cycles)
+    change = [0.0] + [timing.fall(i - 1) - cv.INPUT_LEAD for i in range(1, n)]
+    logic = [0.0] + [timing.fall(i - 1) + cv.LOGIC_DELAY for i in range(1, n)]
+    lines = [title, f".include {header}", f".include {netlist}", ".options klu bypass=1"]
+
+    lines += references_and_clock(timing, vdd)
 
     lines += ["", "* input through 50 ohm per side, straight onto the hold nodes"]
     xs = [cycle.x for cycle in cycles]

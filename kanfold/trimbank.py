@@ -35,20 +35,7 @@ def deck(sequence, vdd, header, netlist):
     logic = [0.0] + [timing.fall(i - 1) + cv.LOGIC_DELAY for i in range(1, n)]
     lines = ["kanfold trim bank sweep", f".include {header}", f".include {netlist}", ".options klu bypass=1"]
 
-    lines += ["", "* supply and references"]
-    lines.append(f"vdd vpwr 0 {vdd}")
-    lines.append(f"vrefp vrefp 0 {cv.VCM + 0.2}")
-    lines.append(f"vrefn vrefn 0 {cv.VCM - 0.2}")
-    taps = " ".join(f"t{k}" for k in range(1, 64, 2))
-    lines.append(f"xladder vrefp vrefn {taps} 0 ladder")
-
-    lines += ["", "* clock through 50 ohm and a two-stage driver like the array's last branch"]
-    lines.append(f"vclk clks 0 {cv.pwl(cv.clock(timing, vdd))}")
-    lines.append(f"rclk clks clk {cv.SOURCE_OHMS}")
-    lines.append("xck1p ck1 clk vpwr vpwr sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58")
-    lines.append("xck1n ck1 clk 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58")
-    lines.append("xck2p cka ck1 vpwr vpwr sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58")
-    lines.append("xck2n cka ck1 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58")
+    lines += foldgroup.references_and_clock(timing, vdd)
 
     lines += ["", "* trim code, driven like logic outputs"]
     for bit in range(cv.TRIM_BITS):
