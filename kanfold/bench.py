@@ -26,6 +26,7 @@ class Segment:
     ties: list = field(default_factory=list)
     period: float = 4e-9
     reach: int = 2
+    sine: tuple | None = None
 
     def lead(self):
         return 1 if self.ties else 0
@@ -49,6 +50,8 @@ class Result:
     cycles: int = 0
     points: int = 0
     draw_check: list = field(default_factory=list)
+    sines: dict = field(default_factory=dict)
+    memory_gb: float = 0.0
 
 
 class Worker(threading.Thread):
@@ -82,17 +85,37 @@ class Worker(threading.Thread):
             self.error = error
             self.shared["barrier"].abort()
 
+    def sine(self, cycles, marks):
+        # one sine a deck, from the zero crossing that lets it reach its phase at the segment's
+        # first rising edge without moving the pins before the previous segment's last decision
+        chunks = [segment for stage in self.stages for segment in stage if segment.sine]
+        if not chunks:
+            return None, None
+        if len(chunks) > 1:
+            raise ValueError(f"worker {self.index} has {len(chunks)} sine segments, a deck holds one")
+        segment = chunks[0]
+        first = marks[segment.name]
+        timing = cv.Timing(cycles)
+        amplitude, frequency, phase = segment.sine
+        sine = cv.aligned_sine(amplitude, frequency, phase, timing.rise(first), timing.starts[first] - cv.INPUT_LEAD)
+        if sine.delay > timing.starts[first]:
+            raise ValueError(f"sine {segment.name} starts at {sine.delay:.6g} s, after its first track phase began")
+        return segment, sine
+
     def work(self):
         env, vdd = self.env, self.env["vdd"]
         folder = env["dir"]
         cycles, marks, ends = self.layout()
-        text, timing = cv.deck(cycles, vdd, env["header"], env["netlist"], f"kanfold converter, worker {self.index}")
+        chunk, sine = self.sine(cycles, marks)
+        keep = cv.HOLD_SAVES if sine else ()
+        text, timing = cv.deck(cycles, vdd, env["header"], env["netlist"], f"kanfold converter, worker {self.index}",
+                               sine=sine)
         deck_path = folder / f"worker{self.index}.sp"
         deck_path.write_text(text)
         data_path = folder / f"worker{self.index}.data"
         session = Session(deck_path, folder / f"worker{self.index}.log")
         session.command("set wr_singlescale")
-        session.command("save " + " ".join(SAVES))
+        session.command("save " + " ".join(SAVES + list(keep)))
         stop = timing.stop()
         result = self.shared["result"]
         codes = {a: calibration.MIDDLE for a in range(cv.AMPLIFIERS)}
@@ -101,13 +124,17 @@ class Worker(threading.Thread):
         for number, (stage, end) in enumerate(zip(self.stages, ends)):
             last = number == len(self.stages) - 1
             until = stop if last else timing.fall(end) + cv.LOGIC_DELAY
-            data = cv.run_until(session, until, stop, SAVES, data_path, started)
+            data = cv.run_until(session, until, stop, SAVES, data_path, started, keep)
             started = True
             if number == 0:
                 self.shared["draw"][self.index] = amplifier_dt(data, timing, 1, 0, vdd)
             for segment in stage:
                 record(result, segment, data, timing, marks[segment.name], vdd)
             if last:
+                if sine:
+                    hold = cv.dump(session, cv.HOLD_SAVES, folder / f"worker{self.index}.hold.data")
+                    since = timing.starts[marks[chunk.name]] - cv.INPUT_LEAD
+                    result.sines[chunk.name] = (window(hold, since), timing, marks[chunk.name], sine)
                 break
 
             self.shared["barrier"].wait()
@@ -118,9 +145,23 @@ class Worker(threading.Thread):
             cv.set_trims(session, new, vdd, previous=codes)
             codes = dict(new)
 
+        self.shared["memory"][self.index] = peak_gb(session.process.pid)
         self.shared["cpu"][self.index] = session.close()
         self.shared["cycles"][self.index] = len(cycles)
         self.shared["points"][self.index] = len(data["time"])
+
+
+def window(data, since):
+    keep = data["time"] >= since
+    return {name: values[keep] for name, values in data.items()}
+
+
+def peak_gb(pid):
+    with open(f"/proc/{pid}/status") as file:
+        for line in file:
+            if line.startswith("VmHWM:"):
+                return int(line.split()[1]) * 1024 / 1e9
+    raise RuntimeError(f"no peak memory for process {pid}")
 
 
 def record(result, segment, data, timing, start, vdd):
@@ -169,6 +210,7 @@ def calibrate(env, worker_stages, decide, slots=None):
         "cpu": {},
         "cycles": {},
         "points": {},
+        "memory": {},
     }
     workers = [Worker(index, stages, env, shared) for index, stages in enumerate(worker_stages)]
     with slots or reserve(worker_stages):
@@ -189,6 +231,7 @@ def calibrate(env, worker_stages, decide, slots=None):
     result.cpu_seconds = sum(shared["cpu"].values())
     result.cycles = sum(shared["cycles"].values())
     result.points = sum(shared["points"].values())
+    result.memory_gb = max(shared["memory"].values())
     return result
 
 

@@ -1,3 +1,4 @@
+import math
 import os
 from dataclasses import dataclass
 from itertools import accumulate
@@ -21,6 +22,14 @@ INPUT_LEAD = 0.1e-9
 DT_LEVEL = 0.5
 MAX_STEP = "15p"
 PRINT_STEP = "1n"
+FULL_SCALE = 0.4
+CODES = 64
+SAMPLING_GATE = "xdut.xsampler.phib"
+HOLD_SAVES = (
+    ["v(xdut.hp)", "v(xdut.hn)", f"v({SAMPLING_GATE})"]
+    + [f"v(xdut.oa{a})" for a in range(AMPLIFIERS)]
+    + [f"v(xdut.ob{a})" for a in range(AMPLIFIERS)]
+)
 
 
 def transition(k):
@@ -33,6 +42,10 @@ def code_centre(code):
 
 def amplifier_transition(a):
     return transition(2 * a + 1)
+
+
+def ideal_code(x):
+    return min(CODES - 1, max(0, math.floor((x + FULL_SCALE) / LSB)))
 
 
 def fine_bit_of(a):
@@ -48,6 +61,37 @@ class Cycle:
     cal: int = 0
     tap: int | None = None
     period: float = 4e-9
+
+
+@dataclass
+class Sine:
+    amplitude: float
+    frequency: float
+    delay: float
+
+    def value(self, t):
+        if t <= self.delay:
+            return 0.0
+        return self.amplitude * math.sin(2 * math.pi * self.frequency * (t - self.delay))
+
+    def slope(self, t):
+        if t <= self.delay:
+            return 0.0
+        omega = 2 * math.pi * self.frequency
+        return self.amplitude * omega * math.cos(omega * (t - self.delay))
+
+    def source(self, sign):
+        # phase 0, because ngspice holds a SIN source at offset + amplitude * sin(phase) before its delay
+        return f"sin(0 {sign * self.amplitude / 2:.9g} {self.frequency:.12g} {self.delay:.12g} 0 0)"
+
+
+def aligned_sine(amplitude, frequency, phase, at, earliest):
+    # The sine starts from zero at the first of its zero crossings from earliest on, with
+    # either sign, so that it has the given phase at time at.
+    turns = phase / (2 * math.pi)
+    half = math.floor(2 * frequency * (at - earliest) - 2 * turns)
+    delay = at - (turns + half / 2) / frequency
+    return Sine(amplitude if half % 2 == 0 else -amplitude, frequency, delay)
 
 
 class Timing:
@@ -108,7 +152,7 @@ def trim_pin(a, bit):
     return f"trim{TRIM_BITS * a + bit}"
 
 
-def deck(cycles, vdd, header, netlist, title, offsets=False):
+def deck(cycles, vdd, header, netlist, title, offsets=False, sine=None):
     timing = Timing(cycles)
     n = len(cycles)
     # The input steps just before the track phase and the calibration pins just after it starts,
@@ -136,15 +180,19 @@ def deck(cycles, vdd, header, netlist, title, offsets=False):
     xs = [cycle.x for cycle in cycles]
     lines.append(f"vinp inps 0 {pwl(stepped([VCM + x / 2 for x in xs], change))}")
     lines.append(f"vinn inns 0 {pwl(stepped([VCM - x / 2 for x in xs], change))}")
+    plus, minus = "inps", "inns"
+    if sine:
+        lines.append("* sine in series, exactly zero before its delay")
+        lines.append(f"vsinep sinep {plus} {sine.source(1)}")
+        lines.append(f"vsinen sinen {minus} {sine.source(-1)}")
+        plus, minus = "sinep", "sinen"
     if offsets:
         lines.append("* offsets in series, altered between blocks")
-        lines.append("voffp inps inpo dc 0")
-        lines.append("voffn inns inno dc 0")
-        lines.append(f"rinp inpo vinp {SOURCE_OHMS}")
-        lines.append(f"rinn inno vinn {SOURCE_OHMS}")
-    else:
-        lines.append(f"rinp inps vinp {SOURCE_OHMS}")
-        lines.append(f"rinn inns vinn {SOURCE_OHMS}")
+        lines.append(f"voffp {plus} inpo dc 0")
+        lines.append(f"voffn {minus} inno dc 0")
+        plus, minus = "inpo", "inno"
+    lines.append(f"rinp {plus} vinp {SOURCE_OHMS}")
+    lines.append(f"rinn {minus} vinn {SOURCE_OHMS}")
 
     lines.append("")
     lines.append("* calibration pins, driven like logic outputs")
@@ -189,10 +237,12 @@ def set_trims(session, codes, vdd, previous=None):
     return changed
 
 
-def run_until(session, t, stop, saves, data_path, started):
-    # delete all removes the save list too, and a transient started without one keeps every node
+def run_until(session, t, stop, saves, data_path, started, keep=()):
+    # Delete all removes the save list too, and a transient started without one keeps every node.
+    # Nodes in keep are saved but not written. ngspice takes its save list when the transient
+    # starts and ignores one given before a resume, so keep must hold from the first call.
     session.command("delete all")
-    session.command("save " + " ".join(saves))
+    session.command("save " + " ".join(list(saves) + list(keep)))
     if t < stop:
         session.command(f"stop when time > {t:.6g}")
     if started:
@@ -201,6 +251,10 @@ def run_until(session, t, stop, saves, data_path, started):
         # The print step sizes ngspice's first allocation of every vector, so it stays coarse and the
         # ceiling is given on its own: 15 ps there took 4.1 GB a session against 2.6 GB.
         session.command(f"tran {PRINT_STEP} {stop:.6g} 0 {MAX_STEP}")
+    return dump(session, saves, data_path)
+
+
+def dump(session, saves, data_path):
     # a file left by an earlier stop must never be read as this one's
     Path(data_path).unlink(missing_ok=True)
     session.command(f"wrdata {data_path} " + " ".join(saves))
@@ -221,3 +275,26 @@ def arbiter_dt(data, timing, n, bit, vdd):
     ta = measure.first_crossing(t, data[f"v(xdut.fa{bit})"], half, "rise", *window)
     tb = measure.first_crossing(t, data[f"v(xdut.fb{bit})"], half, "rise", *window)
     return (tb - ta) * 1e12
+
+
+def sampling_edge(data, timing, n, vdd):
+    # the sampling switches' n gate falling through half supply, near the rising clock edge
+    after = timing.rise(n) - timing.periods[n] / 4
+    return measure.first_crossing(data["time"], data[f"v({SAMPLING_GATE})"], DT_LEVEL * vdd, "fall",
+                                  after, timing.fall(n))
+
+
+def decision_instant(data, timing, n, a, after, vdd):
+    # the first of amplifier a's two squared edges through half supply
+    times = []
+    for side in ("oa", "ob"):
+        found = measure.crossings(data["time"], data[f"v(xdut.{side}{a})"], DT_LEVEL * vdd, "fall")
+        found = found[(found >= after) & (found <= timing.fall(n))]
+        times += list(found[:1])
+    if not times:
+        raise ValueError(f"amplifier {a} has no falling edge between {after:.6g} and {timing.fall(n):.6g} s")
+    return float(min(times))
+
+
+def nearest_amplifier(x):
+    return min(range(AMPLIFIERS), key=lambda a: abs(x - amplifier_transition(a)))

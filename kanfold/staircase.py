@@ -1,6 +1,10 @@
+import math
+import os
 import sys
 
-from kanfold import bench, calibration, converter as cv
+import numpy as np
+
+from kanfold import bench, calibration, converter as cv, spectrum
 
 WORKERS = 2
 COARSE_STRIDE = 4
@@ -8,13 +12,47 @@ BEYOND = ((-0.5, 0), (-0.41, 0))
 ABOVE = ((0.41, 63), (0.5, 63))
 FAST_PERIOD = 2.5e-9
 
+SINE_LENGTH = 128
+SINE_BIN = 63
+SINE_DBFS = -0.45
+SINE_PERIOD = 4e-9
+WARMUP = 2
+HOLD_READ = 20e-12
+# A quarter of a phase step away from the phases where two samples share a level. The sine then
+# starts 16 ps before its segment, inside the 0.1 ns in which the staircase moves its own input.
+SINE_PHASE = 2 * math.pi * 29.75 / SINE_LENGTH
+
+
+def sine_amplitude():
+    return cv.FULL_SCALE * 10 ** (SINE_DBFS / 20)
+
+
+def sine_frequency():
+    return SINE_BIN / (SINE_LENGTH * SINE_PERIOD)
+
+
+def sine_record():
+    k = np.arange(SINE_LENGTH)
+    return sine_amplitude() * np.sin(2 * np.pi * SINE_BIN * k / SINE_LENGTH + SINE_PHASE)
+
+
+def sine_segment(index, workers):
+    # worker index takes its own run of samples; the phase is the record's at the first warm-up edge
+    if SINE_LENGTH % workers:
+        raise ValueError(f"{SINE_LENGTH} samples do not split over {workers} workers")
+    size = SINE_LENGTH // workers
+    first = index * size - WARMUP
+    phase = SINE_PHASE + 2 * math.pi * SINE_BIN * first / SINE_LENGTH
+    return bench.Segment(f"sine{index}", xs=[0.0] * (WARMUP + size), period=SINE_PERIOD,
+                         sine=(sine_amplitude(), sine_frequency(), phase))
+
 
 def ramp():
     points = list(BEYOND) + [(cv.code_centre(code), code) for code in range(64)] + list(ABOVE)
     return [x for x, _ in points], [code for _, code in points]
 
 
-def stages(with_400, workers=WORKERS):
+def stages(with_400, with_sine=False, workers=WORKERS):
     xs, _ = ramp()
     amplifiers = list(range(cv.AMPLIFIERS))
     # the last amplifier closes the stride, so that every amplifier has a tie on either side
@@ -28,6 +66,8 @@ def stages(with_400, workers=WORKERS):
         ramps = [bench.Segment(f"settle{index}", xs=part[:1]), bench.Segment(f"ramp{index}", xs=part)]
         if with_400:
             ramps.append(bench.Segment(f"fast{index}", xs=part, period=FAST_PERIOD))
+        if with_sine:
+            ramps.append(sine_segment(index, workers))
         plans.append([
             [bench.Segment("pass0", ties=coarse[index * len(coarse) // workers:(index + 1) * len(coarse) // workers],
                            reach=COARSE_STRIDE - 1)],
@@ -97,6 +137,111 @@ def report(path, xs, expected, codes, words):
             file.write(f"{x:+.5f} {ideal} {code} {word}\n")
 
 
+def hold_sample(hold, timing, n, sampled, vdd):
+    t = hold["time"]
+
+    def read(at):
+        plus = np.interp(at, t, hold["v(xdut.hp)"])
+        minus = np.interp(at, t, hold["v(xdut.hn)"])
+        return float(plus - minus), float((plus + minus) / 2)
+
+    edge = cv.sampling_edge(hold, timing, n, vdd)
+    held, _ = read(edge + HOLD_READ)
+    # The amplifier nearest balance is taken from the input at the clock edge. The held difference
+    # 20 ps after the sampling edge would pick wrong ones, because it stands about 8% above the
+    # input there at tt and settles only within the next 150 ps.
+    a = cv.nearest_amplifier(sampled)
+    decision = cv.decision_instant(hold, timing, n, a, edge, vdd)
+    held_decision, common = read(decision)
+    return {"edge": edge, "held_edge": held, "amplifier": a, "decision": decision,
+            "held_decision": held_decision, "common_decision": common}
+
+
+def sine_samples(result, vdd, workers=WORKERS):
+    rows = []
+    for index in range(workers):
+        hold, timing, start, sine = result.sines[f"sine{index}"]
+        data, _, _, xs = result.ramps[f"sine{index}"]
+        first = start + WARMUP
+        codes, _ = bench.convert((data, timing, first, xs[WARMUP:]), vdd)
+        for offset, code in enumerate(codes):
+            n = first + offset
+            sampled = sine.value(timing.rise(n))
+            row = hold_sample(hold, timing, n, sampled, vdd)
+            edge = row["edge"]
+            row.update(code=code, input=sampled, ideal_edge=sine.value(edge), slope_edge=sine.slope(edge))
+            rows.append(row)
+    return rows
+
+
+def counted(code, ideal):
+    # A word the table cannot decode counts as the code 32 away from its sample's ideal one, half
+    # the range, so that it lowers the SNDR and never raises it.
+    if code is not None:
+        return code
+    return ideal + 32 if ideal < 32 else ideal - 32
+
+
+def sine_figures(rows):
+    if len(rows) != SINE_LENGTH:
+        raise ValueError(f"{len(rows)} sine samples, expected {SINE_LENGTH}")
+    ideal = [cv.ideal_code(row["input"]) for row in rows]
+    codes = [counted(row["code"], code) for row, code in zip(rows, ideal)]
+    figures = {
+        "sine_sndr_db": spectrum.sndr_db(codes, SINE_BIN, SINE_LENGTH),
+        "sine_sfdr_db": spectrum.sfdr_db(codes, SINE_BIN, SINE_LENGTH),
+        "sine_hd3_dbc": spectrum.harmonic_dbc(codes, SINE_BIN, SINE_LENGTH),
+        "sine_unreadable": sum(1 for row in rows if row["code"] is None),
+    }
+    held = [row["held_edge"] for row in rows]
+    figures["sine_hold_hd3_edge_dbc"] = spectrum.harmonic_dbc(held, SINE_BIN, SINE_LENGTH)
+
+    # hold mode: what a linear fit against the input and its slope at the edge leaves
+    late = np.array([row["held_decision"] for row in rows])
+    basis = np.column_stack([
+        [row["ideal_edge"] for row in rows],
+        [row["slope_edge"] / (2 * math.pi * sine_frequency()) for row in rows],
+        np.ones(SINE_LENGTH),
+    ])
+    fit = np.linalg.lstsq(basis, late, rcond=None)[0]
+    residual = late - basis @ fit
+    third = spectrum.harmonic_bin(SINE_BIN, SINE_LENGTH, 3)
+    figures["sine_hold_hd3_decision_dbc"] = 20 * math.log10(
+        spectrum.amplitude(residual, third, SINE_LENGTH) / spectrum.amplitude(late, SINE_BIN, SINE_LENGTH))
+
+    second = spectrum.harmonic_bin(SINE_BIN, SINE_LENGTH, 2)
+    common = [row["common_decision"] for row in rows]
+    figures["sine_hold_cm_2f_mv"] = spectrum.amplitude(common, second, SINE_LENGTH) * 1000
+    return figures, codes, ideal
+
+
+def sine_report(path, rows, codes, ideal, heading):
+    with open(path, "w") as file:
+        file.write(f"# {heading}\n")
+        file.write("sample input_v ideal code readable held_edge_v held_decision_v common_decision_v amplifier\n")
+        for k, (row, code, best) in enumerate(zip(rows, codes, ideal)):
+            file.write(f"{k} {row['input']:+.6f} {best} {code} {int(row['code'] is not None)} "
+                       f"{row['held_edge']:+.6f} {row['held_decision']:+.6f} {row['common_decision']:.6f} "
+                       f"{row['amplifier']}\n")
+
+
+def sine_part(env, plans, result):
+    rows = sine_samples(result, env["vdd"])
+    figures, codes, ideal = sine_figures(rows)
+    heading = (f"corner {env['corner']}, seed {env['seed'] or 'none'}, vdd {env['vdd']} V, bin {SINE_BIN} of "
+               f"{SINE_LENGTH} at {SINE_DBFS} dBFS, {1 / SINE_PERIOD / 1e6:.0f} MS/s")
+    sine_report(env["dir"] / "sine_250.txt", rows, codes, ideal, heading)
+    print(f"sine_sndr_db = {figures['sine_sndr_db']:.3f}")
+    print(f"sine_sfdr_db = {figures['sine_sfdr_db']:.3f}")
+    print(f"sine_hd3_dbc = {figures['sine_hd3_dbc']:.3f}")
+    print(f"sine_unreadable = {figures['sine_unreadable']}")
+    print(f"sine_cycles = {sum(len(segment.xs) for plan in plans for segment in plan[-1] if segment.sine)}")
+    print(f"sine_hold_hd3_edge_dbc = {figures['sine_hold_hd3_edge_dbc']:.3f}")
+    print(f"sine_hold_hd3_decision_dbc = {figures['sine_hold_hd3_decision_dbc']:.3f}")
+    print(f"sine_hold_cm_2f_mv = {figures['sine_hold_cm_2f_mv']:.3f}")
+    return figures
+
+
 def join(result, names, vdd):
     codes, words = [], []
     for name in names:
@@ -110,7 +255,8 @@ def main():
     env = cv.environment()
     vdd = env["vdd"]
     with_400 = env["corner"] == "tt" and not env["seed"]
-    plans = stages(with_400)
+    with_sine = with_400 or os.environ.get("KANFOLD_SINE") == "1"
+    plans = stages(with_400, with_sine)
     slots = bench.reserve(plans)
     steps, step_cpu, step_cycles = bench.own_steps(env)
     rule = Rule(steps)
@@ -154,6 +300,9 @@ def main():
     print(f"points_per_cycle = {result.points / result.cycles:.1f}")
     print(f"step_deck_cycles = {step_cycles}")
     print(f"step_deck_cpu_s = {step_cpu:.1f}")
+    print(f"session_peak_gb = {result.memory_gb:.3f}")
+    if with_sine:
+        sine_part(env, plans, result)
     for a in range(cv.AMPLIFIERS):
         print(f"code_a{a} = {rule.refined[a]}")
         print(f"probe_a{a} = {rule.probe[a]}")
