@@ -11,20 +11,34 @@ FAILURES = ("error", "timestep too small", "singular matrix", "no convergence", 
 
 SESSION_GIB = 2.6
 SLOT_FOLDER = Path("/tmp/kanfold-ngspice-slots")
+MEMINFO = Path("/proc/meminfo")
 POLL_SECONDS = 5
+
+# 0.100, 0.183, 0.341, 0.591 and 0.409 cycles a wall second at 1, 2, 4, 6 and 8 sessions (kanfold.cost, 2026-12-22)
+PAYING_SESSIONS = 6
 
 
 class SimulationError(RuntimeError):
     pass
 
 
-def slot_count():
+def memory_kib(name, meminfo=None):
+    lines = Path(meminfo or MEMINFO).read_text().splitlines()
+    found = [line.split() for line in lines if line.startswith(f"{name}:")]
+    if len(found) != 1 or len(found[0]) != 3 or found[0][2] != "kB" or not found[0][1].isdigit():
+        raise SimulationError(f"no {name} in kB in {meminfo or MEMINFO}")
+    return int(found[0][1])
+
+
+def machine_slots(meminfo=None, cores=None):
     # A converter session peaks at 2.56 GB, and signoff starts every bench run at once, so the
     # number of sessions on the machine is bounded by its memory as well as its cores.
-    with open("/proc/meminfo") as file:
-        total_kib = int(next(line for line in file if line.startswith("MemTotal")).split()[1])
-    by_memory = int(total_kib / 2**20 / SESSION_GIB) - 1
-    return max(1, min(os.cpu_count() or 1, by_memory))
+    by_memory = int(memory_kib("MemTotal", meminfo) / 2**20 / SESSION_GIB) - 1
+    return max(1, min(cores or os.cpu_count() or 1, by_memory))
+
+
+def slot_count(meminfo=None, cores=None):
+    return min(machine_slots(meminfo, cores), PAYING_SESSIONS)
 
 
 class Slots:
@@ -32,13 +46,15 @@ class Slots:
     waiting for memory never hold part of what another run needs. Runs wait by weight, the
     converter cycles of their longest session, heaviest first, so that the longest runs start
     first and a run needing one slot never overtakes one that needs two. A run registers when it
-    starts, before its preparation, to keep its place."""
+    starts, before its preparation, to keep its place. Only the cost measurement takes its slots
+    uncapped, up to the memory bound, because it must also time more sessions than pay."""
 
     tickets = itertools.count()
 
-    def __init__(self, count, weight):
+    def __init__(self, count, weight, capped=True):
         self.count = count
         self.weight = weight
+        self.capped = capped
         self.files = []
         self.ticket = None
 
@@ -67,7 +83,7 @@ class Slots:
         return bool(waiting) and min(waiting)[2] == self.ticket.name
 
     def __enter__(self):
-        total = slot_count()
+        total = slot_count() if self.capped else machine_slots()
         if self.count > total:
             raise SimulationError(f"a run needs {self.count} ngspice sessions and the machine holds {total}")
         self.register()

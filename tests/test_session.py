@@ -1,9 +1,12 @@
 import threading
 import time
+from pathlib import Path
 
 import pytest
 
-from kanfold import session
+from kanfold import linearity, session, staircase
+
+CASES = Path(__file__).parent / "cases"
 
 
 @pytest.fixture
@@ -70,3 +73,44 @@ def test_a_run_larger_than_the_machine_fails(two_slots):
         with session.Slots(3, 10):
             pass
     assert list(two_slots.glob("ticket.*")) == []
+
+
+def test_memory_and_cores_bound_the_machine():
+    assert session.machine_slots(CASES / "meminfo_24g.txt", 8) == 8
+    assert session.machine_slots(CASES / "meminfo_24g.txt", 4) == 4
+    assert session.machine_slots(CASES / "meminfo_8g.txt", 8) == 2
+    assert session.machine_slots(CASES / "meminfo_128g.txt", 32) == 32
+    assert session.machine_slots(CASES / "meminfo_128g.txt", 64) == 48
+
+
+def test_no_more_sessions_run_than_pay():
+    assert session.slot_count(CASES / "meminfo_128g.txt", 32) == session.PAYING_SESSIONS
+    assert session.slot_count(CASES / "meminfo_24g.txt", 8) == min(8, session.PAYING_SESSIONS)
+    assert session.slot_count(CASES / "meminfo_24g.txt", 8) < session.machine_slots(CASES / "meminfo_24g.txt", 8)
+    assert session.slot_count(CASES / "meminfo_8g.txt", 8) == min(2, session.PAYING_SESSIONS)
+
+
+def test_the_cap_leaves_room_for_every_bench():
+    assert session.PAYING_SESSIONS >= max(staircase.WORKERS, linearity.WORKERS)
+
+
+@pytest.mark.parametrize("name", ["meminfo_no_total.txt", "empty.data", "missing.txt"])
+def test_a_missing_or_garbled_meminfo_fails(name):
+    with pytest.raises((session.SimulationError, OSError)):
+        session.machine_slots(CASES / name, 8)
+
+
+def test_only_an_uncapped_run_goes_past_the_paying_sessions(tmp_path, monkeypatch):
+    monkeypatch.setattr(session, "SLOT_FOLDER", tmp_path)
+    monkeypatch.setattr(session, "POLL_SECONDS", 0.01)
+    monkeypatch.setattr(session, "machine_slots", lambda *args: 3)
+    monkeypatch.setattr(session, "PAYING_SESSIONS", 2)
+    with pytest.raises(session.SimulationError):
+        with session.Slots(3, 10):
+            pass
+    with session.Slots(3, 10, capped=False) as slots:
+        assert len(slots.files) == 3
+    with pytest.raises(session.SimulationError):
+        with session.Slots(4, 10, capped=False):
+            pass
+    assert list(tmp_path.glob("ticket.*")) == []

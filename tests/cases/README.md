@@ -1,6 +1,6 @@
 # Test cases
 
-The .data files were written by hand in the layout of ngspice-45 `wrdata` output. The .log files hold lines copied from ngspice-45 batch runs and put together by hand.
+The .data files were written by hand in the layout of ngspice-45 `wrdata` output. The .log files hold lines copied from ngspice-45 batch runs and put together by hand. The .stat and meminfo files were written by hand in the layout of Linux's /proc/PID/stat and /proc/meminfo.
 
 | file | contents |
 |---|---|
@@ -14,3 +14,9 @@ The .data files were written by hand in the layout of ngspice-45 `wrdata` output
 | scale_mismatch.data | the two scale columns differ on one row |
 | figures.log | figures printed by meas (with their targ, trig, from and to), print and echo, among other ngspice lines |
 | failed.log | a failed meas followed by its echo with no number |
+| ngspice.stat | a process's stat line whose name holds spaces and a parenthesis, with 1,234 user and 266 system ticks and larger children's ticks after them |
+| short.stat | a stat line cut off before the CPU ticks |
+| meminfo_24g.txt | MemTotal of 24,682,308 kB |
+| meminfo_128g.txt | MemTotal of 128 GiB |
+| meminfo_8g.txt | MemTotal of 8 GiB |
+| meminfo_no_total.txt | no MemTotal line |
