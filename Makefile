@@ -1,7 +1,8 @@
 CONFIG := signoff/kanfold.toml
 CORNERS := tt slow fast
+COST_FROM := build/signoff/kanfold.sim.staircase
 
-.PHONY: all typical corners linearity timing blocks fold-group bank cal unit test signoff clean
+.PHONY: all typical corners sine linearity timing blocks fold-group bank cal cost unit test signoff clean
 
 all: unit
 
@@ -10,6 +11,12 @@ typical:
 
 corners:
 	for corner in $(CORNERS); do signoff sim $(CONFIG) staircase --corner $$corner || exit 1; done
+
+sine:
+	for corner in $(CORNERS); do \
+	  KANFOLD_SINE=1 signoff sim $(CONFIG) staircase --corner $$corner --samples 0 --out build/sine/$$corner || exit 1; \
+	done
+	python3 doc/plots/sine_spectrum.py build/sine/tt/spec/staircase/tt/sine_250.txt --run "make sine, tt"
 
 linearity:
 	for corner in $(CORNERS); do signoff sim $(CONFIG) linearity --corner $$corner || exit 1; done
@@ -31,6 +38,10 @@ bank:
 
 cal:
 	SIGNOFF_DIR=build/cal python3 -m kanfold.logic
+
+cost:
+	SIGNOFF_HEADER=$(COST_FROM)/spec/staircase/tt/header.spice SIGNOFF_NETLIST=$(COST_FROM)/spec/staircase/tt/cells.spice \
+	SPICE_USERINIT_DIR=$(COST_FROM)/spice SIGNOFF_DIR=build/cost SIGNOFF_VDD=1.8 SIGNOFF_CORNER=tt python3 -m kanfold.cost
 
 unit:
 	python3 -m pytest -q tests

@@ -369,3 +369,49 @@ pair of slots is split. The sessions' largest resident size in that run was 2.56
 sized at 2.6 GiB and this machine holds eight. With both changes the same run of commit 59e9314 took
 75.8 minutes: the tt staircase started first, four staircase runs shared the eight slots, and the
 fifth followed the first to end.
+
+A bootstrapped sampler that broke calibration at the slow corner
+------------------------------------------------------------------
+
+A 128-sample coherent sine at 123 MHz and -0.45 dBFS through the sampler, the ladder and stand-in
+hold loads (a deck run outside signoff, held difference read 20 ps after the clock edge) reproduced
+the review's track-mode figures with the transmission-gate sampler: -44.5 dBc at tt and -35.6 dBc at
+the slow corner, with a track time constant of 301 ps there. Replacing the sampling gate alone by a
+bootstrapped nmos left -41.7 dBc at the slow corner, and the node behind it already carried
+-41.8 dBc: the static isolation gate, whose nmos is off above 1.1 V at 1.71 V and -40 C, was then
+the larger part. With both switches bootstrapped (gate a constant 0.8 vdd above the input in track),
+the isolation switch clocked so that it opens in hold and stays open in calibration, and a
+bootstrapped dummy, the same deck gave -69.2, -65.3 and -78.7 dBc at tt, slow and fast, time
+constants of 59 to 66 ps, and 0.3 to 0.5 mV of common mode at twice the input frequency where the
+gates left 2.7 to 9.7 mV. The netlist of that sampler is kept as a patch beside these notes
+(doc/attempts/bootstrapped_sampler.patch); it is not in the converter.
+
+Getting there met four failures. The first bootstrap took 0.5 ns to lift its gate at the slow corner
+and swung its bottom plate to -0.33 V at every turn-on, because the pfet that holds the top-plate
+switch off was gated by the switch's gate alone and emptied the capacitor while the turn-on pulled
+its gate down; a second pfet in series, gated by the turn-on phase, fixed it. A bare 20 um switch put
+a -114 mV common-mode step and -5.4% of gain error on the hold nodes (290 fF linear load, tt), since
+its gate falls from the input plus the boost to 0 and its overlap couples a part proportional to the
+input. Plain dummies with cross-coupled MIM capacitors tuned at tt gave +3.2% at the slow corner and
+-2.0% at the fast one, because a plain dummy's channel depends on vdd - vin - Vt. A bootstrapped
+dummy of 0.85 of the switch, whose gate rises by the input plus the boost as the switch's gate
+falls, cancelled both parts at every corner: with the real vtamp_array in precharge as load (a deck
+run outside signoff) the held difference 0.5 ns after the edge was within 2.3, 4.2 and 2.0 mV of a
+full-scale input at tt, slow and fast, with a common-mode step of +13 mV. Its bottom plate first came
+from the pin, which left calibration 23 mV off at T1 (slow corner), because the pin is not the level
+being sampled in calibration; from calp instead, it pulled the floating calp from 1.1 to 0.66 V
+until the isolation switch was made to open eight stages after ck. Last, at 400 MS/s the isolation
+switch's 2 um top-plate pfet recharged its capacitor only to 1.36 V in a 1.25 ns hold at the slow
+corner (6.3 mV of settling error); 6 um devices gave 0.03 mV.
+
+The whole converter then failed at the slow corner: the staircase gave 25 bad codes, codes from 22
+to 86, residuals up to 3.2 steps and 95 ps of untrimmed difference (staircase at slow, no mismatch,
+run outside CI), while the fast corner gave none. The bootstrap capacitors' bottom plates take about
+650 fC from calp every cycle, about 160 uA a side at 250 MS/s. In conversion the pin supplies it; in
+calibration it flows through the tap mux, the calibration gate and the ladder, and calp sat 80 mV
+below the taps through the whole track phase at the slow corner (held difference 3.4 mV off at T1
+and T31 as well). The four-input stage turns that common-mode error into a transition shift that
+grows with T_k, so every amplifier was trimmed against a shift that conversion never sees. The
+sampler of the previous cut stays in the converter. A bootstrapped sampler has to take its plate
+charge from something other than the calibration path (for instance plates lifted from the
+reference pins before they touch calp) before it can replace it.

@@ -6,9 +6,10 @@ reading of the plan found four more cases (C1 to C4). The first cut was then rev
 netlists (R10 to R18), and the plan was revised for each finding. The staircase's own passes found
 C5 in the second cut, and the work on the decision path and the sampler found C6 to C9 in the
 benches and blocks. The bank that fixes C5 was reviewed again from the specification and its own
-plan (C10 to C14). Each row gives the failing case, its severity, what the design does about it
-and the test or run that covers it. "CI" marks a check that runs in every CI run; the others are
-make targets whose results are recorded in the README.
+plan (C10 to C14). The second cut was reviewed with a moving input and a second reading of the
+revised plan (R19 to R29). Each row gives the failing case, its severity, what the design does
+about it and the test or run that covers it. "CI" marks a check that runs in every CI run; the
+others are make targets whose results are recorded in the README.
 
 .. list-table::
    :header-rows: 1
@@ -258,4 +259,79 @@ make targets whose results are recorded in the README.
      - The schematic's lengths are on the grid (1.055 to 4.305 um), and the sweeps that set them
        ran on those values.
      - trim_bank (CI)
-
+   * - R19
+     - Near Nyquist the converter distorts: a 123 MHz sine gives 30.7 dB of SNDR at tt and 27.6 dB
+       at the slow corner, with the held difference at -42 and -36 dBc 20 ps after the edge, worse
+       in hold, and a common mode at twice the input frequency that the four-input stage turns into
+       an odd error.
+     - serious
+     - Not fixed in the converter. A sampler with bootstrapped switches and a bootstrapped dummy met
+       the track-mode budget at every corner in its own deck, but its capacitors load the
+       calibration path and it broke the staircase at the slow corner (design notes, "A
+       bootstrapped sampler that broke calibration at the slow corner"). The converter keeps the
+       transmission gates until the plate charge is taken elsewhere.
+     - sampler_block (sampler_hd3 at every corner, pending, CI); staircase sine part (sine_sndr at
+       tt, pending, CI, and make sine at the slow and fast corners, recorded in the README)
+   * - R20
+     - The path bench's codes come from pin readings and a step from another netlist, so the
+       calibration path's own error is hidden and T1 to T7 end 0.7 to 3.4 LSB off at the slow corner.
+     - serious
+     - Not fixed here. The linearity bench takes its codes from tied cycles and the logic's rule in
+       the next cut.
+     - linearity (offset_trimmed, pending, CI); tied_pin is not built yet
+   * - R21
+     - The decision path takes 1.813 ns at the slow corner against 1.6 ns, with 10 fF pin loads and
+       no stage table.
+     - major
+     - Not fixed here (20 fF pin loads and a stage table come with the decision-time work).
+     - timing (decision_time, pending, CI)
+   * - R22
+     - At 400 MS/s the transfer stretches by about 4%, and convert_400 passes on its one-code
+       tolerance.
+     - major
+     - Not fixed here.
+     - staircase (convert_400, stretch, CI); the signed code error at 400 MS/s is not printed yet
+   * - R23
+     - CI's time is set by how many sessions share the machine (9 to 25 CPU seconds a cycle).
+     - major
+     - The cost of a converter cycle is measured against the sessions running at once
+       (``make cost``), and the sessions are capped where more stop paying.
+     - README CI table from the final CI run; ci_budget in the pending list while it does not hold
+   * - R24
+     - The model's SNDR at the slow and fast corners would have no hold-mode term.
+     - serious
+     - Not fixed here: the model and the linearity bench's hold-path decks are not built yet.
+     - none yet (model rows pending)
+   * - R25
+     - Calibration and conversion see different impedances behind the sampling gate, so an
+       amplifier trimmed in calibration sits off in conversion.
+     - serious
+     - Not fixed yet. The sampler bench now holds the same level from the pins and from the taps
+       at three tap pairs after the logic's four-cycle wait, so the difference has a figure at
+       every corner. The bootstrapped attempt showed the other half of the case: any charge the
+       sampler takes from calp every cycle flows through the tap mux in calibration.
+     - sampler_block (sampler_modes at every corner, CI); tied_pin in linearity is not built yet
+   * - R26
+     - The CI budget did not close with a sine of 250 cycles in one transient.
+     - serious
+     - The sine runs inside the staircase bench at tt on its own codes, split into one coherent
+       chunk per worker with two warm-up cycles each.
+     - README CI table; ci_budget in the pending list while it does not hold
+   * - R27
+     - Readings 2 and 4 LSB from a tie cannot set a code.
+     - serious
+     - The staircase sets and checks every code at the amplifier's own tap (refine and check
+       passes). The linearity bench follows in the next cut.
+     - staircase (trim_residual, CI); linearity not yet
+   * - R28
+     - The hold-mode budget measured a harmless linear feedthrough.
+     - major
+     - Hold mode is judged on the residual after a linear fit against the input and its slope at
+       the edge, at the decision instant of the amplifier nearest balance.
+     - staircase sine part (sine_hold_hd3_decision_dbc, printed at tt, CI)
+   * - R29
+     - The discharge stage was budgeted at the outer amplifiers, while the slowest are at the
+       centre.
+     - minor
+     - Not fixed here; the stage table at T31 to T33 comes with the decision-time work.
+     - timing (decision_time at T31 to T33, CI); the stage table is not built yet

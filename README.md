@@ -89,6 +89,8 @@ met or not built yet stands in `signoff/pending` with its figure and reason, and
 | `make fold-group` | fold group 0 at tt, slow and fast, the deck to iterate the squarers, gates and trim bank on |
 | `make bank` | the trim bank alone at T1 and T33, every code held three cycles, at tt, slow and fast |
 | `make cal` | the calibration logic's Icarus bench |
+| `make sine` | the staircase with its sine part at tt, slow and fast (no mismatch), each corner in its own folder under build/sine, and the spectrum plot from the tt run |
+| `make cost` | a converter cycle's CPU seconds and the machine's cycles a wall second with 1, 2, 4, 6 and the machine's slot count of sessions at once (tt, no mismatch), from the files the last `make typical` left; run it on a quiet machine |
 | `make corners`, `make linearity`, `make timing`, `make blocks` | single benches at their corners, while designing |
 
 `.ci/run` installs the Python packages the project uses (numpy, pytest), checks that ngspice, Icarus
@@ -137,18 +139,22 @@ range_flag.
 
 | bench | kind | what it does |
 |---|---|---|
-| staircase | command (`kanfold.staircase`) | whole converter: each amplifier's own step from the fold-group decks of all eight groups, a middle-code pass tied at every fourth amplifier, probe codes by the calibration rule, a probe pass tied at every amplifier, codes from the probe and the own step by the same rule, a refine pass that applies the rule again at every amplifier, a check pass whose residuals must lie in [0, 1 step), then the 64 code centres and two inputs beyond each end at 250 MS/s (and at 400 MS/s at tt), read on the next rising edge |
+| staircase | command (`kanfold.staircase`) | whole converter: each amplifier's own step from the fold-group decks of all eight groups, a middle-code pass tied at every fourth amplifier, probe codes by the calibration rule, a probe pass tied at every amplifier, codes from the probe and the own step by the same rule, a refine pass that applies the rule again at every amplifier, a check pass whose residuals must lie in [0, 1 step), then the 64 code centres and two inputs beyond each end at 250 MS/s (and at 400 MS/s at tt), read on the next rising edge; at tt without mismatch (and at any corner with KANFOLD_SINE=1) each worker then runs one coherent half of a 128-sample sine at bin 63 (123 MHz) and -0.45 dBFS after two warm-up cycles, on the same codes, and prints SNDR, SFDR and HD3 of the codes and the held difference's HD3 20 ps after the sampling edge and at the decision instant of the amplifier nearest balance |
 | linearity | command (`kanfold.linearity`) | whole converter from the pins, on two workers: 17 inputs 4 LSB apart put one point 1 LSB and one 3 LSB from every amplifier's transition, read on its own fine arbiter; zero fits before trim, codes by the rule, zero fits after trim |
 | timing | command (`kanfold.timing`) | whole converter: the zero of T1, T2, T16, T31, T32, T33 and T63 is fitted over 12 LSB and again over 2 LSB, then inputs 0.5 LSB either side of it toggle the bit; the largest delay from clk to the fine pin |
 | fold_group | command (`kanfold.foldgroup`) | fold group 0: four amplifiers with squarers and trim banks, the group's gates, its direct interpolator with the loads of its neighbours, and its arbiter, from the ladder and a 50 ohm source; the 64 code centres, then each amplifier at its tap with codes 48 and 80, each held two cycles and read on the second, and the others at 64 |
 | trim_bank | command (`kanfold.trimbank`) | the amplifiers at T1 and T33 alone, from the ladder and a 50 ohm source, each at its own transition: all 128 codes held three cycles and read on the third, then 0.5 LSB either side of the transition at code 64 for the gain; the largest single-code step in LSB |
 | logic | command (`kanfold.logic`) | the calibration logic in Icarus around a behavioural converter with fixed-seed offsets, steps, coupling and decision noise; codes against the truncation rule, cycles to done, unknown outputs after reset, and a stuck fine bit that must end in done with range_flag |
-| sampler_block, arbiter_block | decks | the sampler with the ladder, and one arbiter, against their own budgets |
+| sampler_block | deck | the sampler with the ladder and 32 stand-in amplifiers built from the vtamp's own input devices behind a copy of the array's clock tree: track time constant, settling at 250 and 400 MS/s, injection, a coherent 123 MHz sine whose held difference gives the track-mode HD3, the pin feedthrough during hold, the same tap difference held from the pins and through the calibration path after the logic's four-cycle wait, tap settling and ladder current |
+| arbiter_block | deck | one arbiter against its own budget |
+| cost | command (`kanfold.cost`, make cost, outside CI) | short converter decks run 1, 2, 4, 6 and 8 at a time through the memory slots, CPU seconds a cycle with the setup taken out, and the machine's cycles a wall second |
 
 The converter benches keep one ngspice process per worker in pipe mode and stop, alter and resume one
 transient, so that the trims change between passes without a new setup and new warm-up cycles. Each session
 holds up to 2.56 GB, so the sessions on a machine are limited by its memory as well as its cores (slots of
-2.6 GiB under /tmp/kanfold-ngspice-slots). Runs take their slots in order of their longest session's
+2.6 GiB under /tmp/kanfold-ngspice-slots). No more than six sessions run at once: `make cost` gave 0.100,
+0.183, 0.341, 0.591 and 0.409 converter cycles a wall second with 1, 2, 4, 6 and 8 sessions (9.8 to 12.4 CPU
+seconds a cycle, tt, on a machine shared with other work). Runs take their slots in order of their longest session's
 cycles, so that the longest runs start first. Every transient deck runs with KLU and device bypass under a 15 ps ceiling,
 chosen on the fold-group deck (see the design notes). Each bench prints its converter cycles and the CPU
 seconds of its sessions.
