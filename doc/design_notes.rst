@@ -415,3 +415,16 @@ grows with T_k, so every amplifier was trimmed against a shift that conversion n
 sampler of the previous cut stays in the converter. A bootstrapped sampler has to take its plate
 charge from something other than the calibration path (for instance plates lifted from the
 reference pins before they touch calp) before it can replace it.
+
+Sampler bench loads that were too light
+---------------------------------------
+
+The first sampler bench hung 32 copies of one 3 um nfet on each hold node, with fixed pulses on their
+drains and sources. Rebuilt from the vtamp's own input quad, compensation pair, cascodes, tail and
+precharge, behind a copy of the array's clock tree, the stand-ins agree with the real vtamp_array
+within 2% (tt and slow, middle code), and three rows that had passed now miss (.ci/run of 7ba81bc):
+the track time constant is 100.6 ps at tt and 383.6 ps at the slow corner, the 400 MS/s settling
+error 2.30, 8.62 and 1.63 mV, and the taps still carry 2.61, 3.65 and 1.84 mV of the amplifiers'
+precharge and evaluation kick at the next sample. With the stand-ins held in precharge the tap
+residual is 0.002 mV, so the kick is the amplifiers' own and not the ladder's settling. The rows stand
+in the pending list with these figures.

@@ -153,8 +153,10 @@ others are make targets whose results are recorded in the README.
    * - R15
      - The sampler misses its own track and calibration rows at the slow corner.
      - major
-     - Not fixed here; the switches' overdrive is left to the corners work.
-     - sampler_block (sampler_track and sampler_cal, pending at the slow corner, CI)
+     - The calibration row now follows the logic's four-cycle wait and is met at every corner
+       (2.98, 1.24 and 1.79 mV). The track row is not fixed: 100.6 ps at tt and 383.6 ps at the
+       slow corner with the array's load (R19 has the attempt that was not kept).
+     - sampler_block (sampler_cal, CI; sampler_track, pending, CI)
    * - R16
      - A set trim bit loaded both nodes, so the code moved the amplifier's mean delay by up to
        97 ps and ate the fold margin.
@@ -206,18 +208,23 @@ others are make targets whose results are recorded in the README.
    * - C8
      - While the sampler holds, an input change still reaches the held difference at 17 to 20%,
        because the sampling devices' wells sit on the node that follows the pin until the
-       amplifiers decide. No bench exercises it, and it bears on SNDR near Nyquist.
+       amplifiers decide. No bench exercised it, and it bears on SNDR near Nyquist.
      - major
-     - Not fixed here. The sampler's rework for R15 takes it with the wells' connection, and a
-       hold-feedthrough figure joins the sampler bench.
-     - none yet (sampler_block gains the figure with the rework)
+     - Measured, not fixed: the sampler bench steps the pins during hold and gives 18.0, 19.8 and
+       16.1% at tt, slow and fast. The bootstrapped attempt, whose isolation switch opened in hold,
+       gave 9 to 10% and was not kept (R19).
+     - sampler_block (hold_feedthrough_pct, printed, CI)
    * - C9
      - The sampler bench's 32 stand-in amplifier inputs present 3.2 to 4.6 fF per hold input,
        where a vtamp input presents 4.8 to 5.0 fF, so the hold nodes are about 53 fF light at
        the slow corner and sampler_track reads optimistic.
      - major
-     - Not fixed here. The stand-ins are resized to the vtamp input with the sampler's rework.
-     - sampler_block (sampler_track, pending at the slow corner, CI)
+     - The stand-ins are now the vtamp's own input quad, compensation pair, cascodes, tail and
+       precharge with a MIM node, behind a copy of the array's clock tree, on the real taps. Against
+       the real vtamp_array they agree within 2% (tt and slow, middle code). sampler_track,
+       sampler_settle and ladder_settle then miss at corners where they had passed, and stand in
+       the pending list.
+     - sampler_block (every row, CI)
    * - C10
      - At cap_high the capacitors on a node add up to 77 fF at the extreme code before the off
        elements and the amplifier's own devices count, so the node passes 80 fF at the slow

@@ -9,7 +9,8 @@ clock-gated hold latches deliver 16 fine and 3 coarse bits. At power-up the cali
 sampler's input to each amplifier's taps in turn and trims the amplifier with a constant-load MIM bank on
 its output nodes. Every analog block is transistors and nothing is drawn yet. The calibration logic is
 SystemVerilog with its own bench; the real-number model, the logic's flow and its co-simulation are not
-built.
+built. Static inputs convert at every corner, but a sine near Nyquist gives 30.6 dB of SNDR at tt,
+short of the specification's 33 dB, because the sampler distorts in track mode.
 
 ```
  vinp,vinn -50R-> iso gate -> sampling gate -> holdp,holdn -> 32 vtamp -> 64 falling edges -> folding -> 16 fine pairs -> 16 arbiters -> fine[15:0]
@@ -21,18 +22,20 @@ built.
 ## Results
 
 Every figure below is from the schematic (junction areas and estimated wire loads, no layout) and from
-one run, named RUN below: `.ci/run` of commit 16b23f8 on a fresh clone with an empty HOME, on an
-eight-core machine with 24 GB on 2026-12-21. It passed, and `signoff run` ended `SIGNOFF OPEN`.
-The commit after it adds these results and changes no circuit, bench or list. A stopped rehearsal of
-commit 799a827, with the same circuits and benches, gave the same figures for every run it finished.
+one run, named RUN below: `.ci/run` of commit 7ba81bc on a fresh clone with an empty HOME, on an
+eight-core machine with 24 GB on 2026-12-22. It passed, and `signoff run` ended `SIGNOFF OPEN`. The
+commits after it add these results, the spectrum plot from its tt run and the pending list's figures,
+and change no circuit or bench.
 
 | row | limit | figure | corner or sample |
 |---|---|---|---|
 | convert_typical | 0 bad codes | 0 of 68 (met) | tt |
 | convert_corners | 0 bad codes | 0 at tt, slow and fast (met) | every corner |
 | convert_mismatch | 0 bad codes | 0 with seed 1 and seed 2 (met) | tt |
-| power | at most 8 mW | 6.88 mW (met); 6.37 mW at slow, 7.50 mW at fast | tt |
+| power | at most 8 mW | 6.88 mW (met) | tt |
 | convert_400 (stretch) | 0 bad codes | 0 of 68 | tt |
+| sine_sndr (project) | at least 33 dB | 30.57 dB (SFDR 31.80 dB, HD3 -31.80 dBc) | tt |
+| sine_sndr_stretch (project, stretch) | at least 35 dB | 30.57 dB | tt |
 | fold_margin (project) | at least 10 ps | tt 34.3, slow 36.0, fast 27.6 ps (met) | every corner |
 | fold_margin_mismatch (project) | at least 10 ps | seed 1 33.3, seed 2 30.2 ps (met) | tt |
 | trim_residual (project) | no amplifier outside [0, 1 step) | tt 5, slow 6, fast 0 | every corner |
@@ -44,37 +47,64 @@ commit 799a827, with the same circuits and benches, gave the same figures for ev
 | vt_gain (stretch) | at least 1 ps/mV | tt 0.64 and 0.72, slow 0.57 and 0.84, fast 0.43 and 0.59 ps/mV | both samples at every corner |
 | decision_time | at most 1.6 ns | 1.813 ns at T31 (T1 1.702, T2 1.710, T16 1.782, T32 1.809, T33 1.804, T63 1.708 ns), trims at the middle code | slow |
 | cal_cycles | at most 4,096 | 2,048 (met) | logic bench |
-| logic_bench, logic_reset | 0 | 0 and 0 (met); a stuck fine bit ends in done with range_flag at cycle 2,048 | logic bench |
+| logic_bench, logic_reset | 0 | 0 and 0 (met) | logic bench |
 | arbiter_decisions, arbiter_hold, arbiter_reset | 0 | 0 (met) | every corner |
-| sampler_track | at most 100 ps | tt 95.7, slow 303, fast 72.7 ps | every corner |
-| sampler_cal | at most 3.1 mV | tt 0.41, slow 26.9, fast 0.13 mV | every corner |
-| sampler_settle, sampler_injection | 1.25 mV, 3.1 mV | 0.42 mV and 1.11 mV worst (met) | every corner |
-| ladder_settle, ladder_current | 1.25 mV, at least 0.3 mA | 0.91 mV worst, 0.39 mA lowest (met) | every corner |
+| sampler_track | at most 100 ps | tt 100.6, slow 383.6, fast 72.7 ps | every corner |
+| sampler_settle | at most 1.25 mV | tt 2.30, slow 8.62, fast 1.63 mV | every corner |
+| sampler_injection | at most 3.1 mV | tt 0.24, slow 0.42, fast 0.65 mV (met) | every corner |
+| sampler_cal | at most 3.1 mV | tt 2.98, slow 1.24, fast 1.79 mV (met) | every corner |
+| sampler_hd3 (project) | at most -45 dBc | tt -42.5, slow -34.2, fast -65.9 dBc | every corner |
+| sampler_modes (project) | at most 1.25 mV | tt 1.81, slow 0.43, fast 0.76 mV | every corner |
+| ladder_settle | at most 1.25 mV | tt 2.61, slow 3.65, fast 1.84 mV | every corner |
+| ladder_current | at least 0.3 mA | 0.39 mA lowest (met) | every corner |
 | dnl, inl, sndr, model_agreement | see the limits file | not built (model) | |
 | cal_cosim, flow rows | see the limits file | not built (co-simulation and flow) | |
 
 Both planted faults were caught: fault_circuit took fold_group_margin to -222 ps at slow, and
-fault_logic gave 148 failures in the logic bench. Beside the rows, the staircase's own-step decks give each amplifier's step at
-the arbiter: 1.69 to 1.85 ps a code at tt, 1.66 to 1.85 ps at the slow corner and 1.33 to 1.48 ps at
-the fast one. The trim_bank bench gives a gain of 12.9 ps/LSB at T1 and 17.9 ps/LSB at T33 at tt, a
-trim range of 12.9 LSB or more at tt, 8.4 LSB at the slow corner and 14.8 LSB at the fast one, and
-single-code steps within -0.54 and +0.57 of the mean step at every corner.
+fault_logic gave 148 failures in the logic bench.
 
-The trim bank now switches its elements at their bottom plates (design notes, "Trim switches in
-series with the nodes"). Against the previous bank it meets trim_range at every corner and sample,
-brings the mismatch residuals with seed 1 from 14 to 1, and runs the 400 MS/s staircase with no
-bad code. It also made decision_time worse at the slow corner (1.813 against 1.624 ns),
-offset_trimmed worse at the slow and fast corners, the path gain lower and the power at tt higher by
-0.5 mW. The likely cause of the slower decisions, MIM that grows at cap_high and now carries most of
-each node, is design review row C10, and the offset growth at T1 to T7 is not explained yet (design
-notes, "Slower decisions with the bottom-plate bank").
+## A moving input
 
-RUN took 78.9 minutes on eight cores and 33,513 CPU seconds, about 559 core-minutes, against the
-budget of 200 (ci_budget in the pending list). The staircase takes most: its five runs took 4,530 to
-5,600 CPU seconds each in the converter and 290 each in their own-step decks. The six linearity runs
-took about 1,350 each with their decks, the timing run 1,520 and the trim_bank runs about 190 a
-corner. A converter cycle costs 22 to 25 CPU seconds, and a session holds up to 2.56 GB. The
-converter benches carry 115-minute bounds, not 30, because runs wait for memory slots.
+The sine part of the staircase puts a coherent 128-sample sine at 123 MHz (bin 63) and -0.45 dBFS
+through the converter on the codes that the staircase found. `make sine` ran it at the three corners
+on commit 7ba81bc's benches and circuits (the slow and fast runs outside CI, the tt figures from RUN):
+
+| corner | SNDR | SFDR | HD3 of the codes | held difference's HD3, 20 ps after the sampling edge | at the decision instant |
+|---|---|---|---|---|---|
+| tt | 30.57 dB | 31.80 dB | -31.80 dBc | -42.55 dBc | -37.07 dBc |
+| slow | 27.67 dB | 29.14 dB | -29.14 dBc | -34.73 dBc | -29.86 dBc |
+| fast | 32.79 dB | 34.34 dB | -34.34 dBc | -69.66 dBc | -44.22 dBc |
+
+None of them meets the specification's 33 dB. The spectrum at tt is doc/plots/sine_spectrum.png,
+drawn from RUN's tt table by doc/plots/sine_spectrum.py. The sampler bench puts the same sine through
+the sampler alone with stand-in amplifiers made of the vtamp's own input devices, and its held
+difference gives the same third harmonic (-42.5, -34.2 and -65.9 dBc), so the error is already in
+track mode. The transmission gates have almost no nmos overdrive above 1.1 V at the slow corner.
+
+A sampler with bootstrapped isolation and sampling switches and a bootstrapped dummy took the
+sampler bench's third harmonic to -57.8, -50.9 and -61.5 dBc and its track time constant to 53 to 59
+ps. It was not kept: its bootstrap capacitors take about 650 fC a side from the node behind the
+sampling switch every cycle, which in calibration flows through the tap mux and the ladder and left
+that node 80 mV below the taps at the slow corner, and the staircase then gave 25 bad codes there.
+The design notes ("A bootstrapped sampler that broke calibration at the slow corner") give the
+steps, and doc/attempts/bootstrapped_sampler.patch is its netlist.
+
+## CI time
+
+RUN took 66.9 minutes on eight cores. Two `make sine` runs held four of the six session slots during
+its first 17 minutes. The converter benches' own counts:
+
+| bench | runs | converter cycles a run | CPU seconds a cycle | own-step decks, CPU s a run | wall from slots to end, a run |
+|---|---|---|---|---|---|
+| staircase at tt, with the sine | 1 | 389 | 11.1 | 102 | 36.2 min |
+| staircase, other runs | 4 | 189 | 12.0 to 12.5 | 101 to 104 | 19.1 to 20.2 min |
+| linearity | 6 | 42 | 12.2 to 13.1 | 95 to 104 | 4.4 to 4.8 min |
+| timing | 1 | 66 | 11.8 | none | 17.7 min |
+
+That is 18,700 CPU seconds in the converter benches and their own-step decks, against about 33,500
+by the same counts in the previous cut's CI run, which took 78.9 minutes with eight sessions at once and 22 to 25
+CPU seconds a cycle. A session held up to 2.68 GB. The converter benches carry 115-minute bounds,
+because runs wait for slots. A machine with two cores cannot run this CI inside 120 minutes.
 
 The figures are produced by `signoff`, which is required to sign off this design: only a run whose last
 line is `SIGNOFF PASS` is signed off. The current verdict is `SIGNOFF OPEN`: every row, part and fault not
@@ -84,7 +114,7 @@ met or not built yet stands in `signoff/pending` with its figure and reason, and
 
 | command | what it does |
 |---|---|
-| `make typical` | the whole converter at 250 MS/s and 400 MS/s at the typical corner (`signoff sim signoff/kanfold.toml staircase --corner tt`) |
+| `make typical` | the whole converter at 250 MS/s and 400 MS/s and its sine part at the typical corner (`signoff sim signoff/kanfold.toml staircase --corner tt`) |
 | `make test` | the unit tests, then `signoff run` on every configuration in `signoff/` (the CI job) |
 | `make fold-group` | fold group 0 at tt, slow and fast, the deck to iterate the squarers, gates and trim bank on |
 | `make bank` | the trim bank alone at T1 and T33, every code held three cycles, at tt, slow and fast |
