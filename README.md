@@ -92,7 +92,8 @@ steps, and doc/attempts/bootstrapped_sampler.patch is its netlist.
 ## CI time
 
 RUN took 66.9 minutes on eight cores. Two `make sine` runs held four of the six session slots during
-its first 17 minutes. The converter benches' own counts:
+its first 17 minutes. A `.ci/run` of commit fad552b, alone on the same machine, gave the same figures
+for every row in 57.1 minutes. The converter benches' own counts:
 
 | bench | runs | converter cycles a run | CPU seconds a cycle | own-step decks, CPU s a run | wall from slots to end, a run |
 |---|---|---|---|---|---|
