@@ -428,3 +428,75 @@ error 2.30, 8.62 and 1.63 mV, and the taps still carry 2.61, 3.65 and 1.84 mV of
 precharge and evaluation kick at the next sample. With the stand-ins held in precharge the tap
 residual is 0.002 mV, so the kick is the amplifiers' own and not the ladder's settling. The rows stand
 in the pending list with these figures.
+
+The hold-mode error came from the amplifiers' common source
+-------------------------------------------------------------
+
+In the second cut the held difference's third harmonic grew from -43 dBc 20 ps after the sampling
+edge to -37 dBc at the decision instant (tt, 123 MHz, sampler bench), and the plan put that
+hold-mode part on the pin still moving under the sampling switches' wells. Two probes did not bear
+that out (decks run outside signoff, tt and slow): an isolation gate clocked open during hold, so
+that the pin could no longer reach calp, moved the figure by less than 1 dB, and the dummies' wells
+moved from calp onto the hold nodes changed nothing. The raw figure also holds the static droop,
+which the calibration trims. A 9.8 MHz sine through the same deck gives that static part as a
+function of the input; subtracted from the 123 MHz samples, with a linear fit against the input and
+its slope, what remains is what no trim can see. It was 2.0 mV rms (-43 dBc) 20 and 60 ps after the
+edge and 5.4 mV rms (-34 dBc, with 6.2 mV of common mode at twice the input frequency) from 180 ps
+on, once the stand-in amplifiers fire (their clock crosses vdd/2 130 ps after the edge at tt). With
+the stand-ins held in precharge it stayed at 1.4 mV. A stepped input with the same 128 levels,
+constant through each track phase and alternating as the sine's samples do, left 0.05 mV: nothing
+carries over from the previous cycle, and the error comes from what the input does during the
+track phase.
+
+The amplifiers' common source cs floats in track, and the input devices can only pull it up, so it
+ends near the highest level that the hold nodes reached during the track phase less a threshold,
+not near the held level. Between the moving and the stepped input, cs of the centre amplifier
+differed by 40 mV rms at the edge. When the tail pulls cs down, the charge that each input device
+draws from its hold node depends on where cs started. A long nfet from cs to ground as a follower
+load (3 to 7 uA) halved the common-mode part but left -35.7 dBc, and was not kept. A minimum pfet
+that lifts cs to vpwr in track, so that every input device is off until the tail turns on, took the
+dynamic error to 1.3 mV rms (-45 dBc) at tt with the old sampler, and the whole converter's sine at
+tt, still with the old sampler, from 30.57 to 37.04 dB (staircase at tt outside CI; third harmonic of
+the codes -48.3 dBc). The overlap of cs falling from
+vpwr draws about 1 fC more from each hold node, and the hold nodes' common mode fell by 61 mV at tt
+0.65 ns into evaluation; the compensation device went from 0.75 to 0.95 um (1.0 um left +3 and +21
+mV at tt and slow, 1.25 um +66 and +78 mV), which leaves it within about 10 mV. The same change took
+the 400 MS/s settling error from 2.2, 8.0 and 1.6 mV to 0.14, 0.89 and 0.17 mV at tt, slow and fast
+(sampler_settle, now met).
+
+It has a cost. With cs starting at vpwr the tail must first pull it down to a threshold below the
+gates, and the amplifier's nodes cross vdd/2 45 ps (centre amplifier) to 60 ps (outer amplifier, slow
+side) later at tt and 56 to 92 ps later at the slow corner (stand-ins in the sampler bench); a pfet of
+0.5 um length, which fights the tail less at the clock edge, saved only 8 ps at slow. The staircase
+at 400 MS/s at tt, with the 250 MS/s codes, went from 0 to 41 bad codes (convert_400, a stretch row):
+its fine bits stop toggling over parts of every segment (codes 17 to 30 read 16 or 17). The later
+decisions are the likely cause, within a 1.25 ns phase; no run has confirmed it yet.
+
+Track mode at the slow corner: low-threshold p devices
+--------------------------------------------------------
+
+With the hold path mended, the transmission gates' own error at the slow corner remained: -34 dBc
+20 ps after the edge and a time constant of 0.37 ns. A DC sweep of one device with its well on its
+source (wells on the driven node, as in the sampler) shows why: from 0.9 to 1.3 V at the slow corner
+a regular p passes 0.04 to 1.36 mS per 10 um and the regular n nothing above 1.0 V, so the gates'
+conductance dips fourfold near 1.0 V. The low-threshold p (pfet_01v8_lvt, whose shortest length is
+0.35 um) passes 0.66 to 1.69 mS per 10 um over the same range, for the same conductance per gate
+area at 1.1 V. The isolation gates' p went to 100 um of it and the sampling gates' p to 52 um (dummy
+26 um). Their gates are 4.7 times the old gate area, and the phi driver grew to match: with its first
+stage at 4 um, phi rose 41 ps after phib, and the reading 20 ps after the edge fell inside the p's
+turn-off (-42 dBc at tt); 6 um left 7.5 to 12 mV of injection offset; 8 um, with phi 3 to 6 ps ahead
+of phib, gave 1.8 to 3.0 mV. The sampler bench through signoff then gives -46.7, -46.5 and -66.5 dBc of
+track-mode third harmonic at tt, slow and fast (sampler_hd3, met), time constants of 111.5, 144.3 and
+94.3 ps, and 0.62 mW of sampler power at tt against 0.32 mW (the plan's budget is 0.3 mW). The time
+constant still misses its 100 ps at tt and slow: the low-threshold p's longer channel and the wider
+compensation devices add to the hold and calp loads, and the tt figure is worse than the old gates'
+100.6 ps.
+
+Two further steps did not pay and were not kept. Widening the calibration gate to 48 um n and 64 um
+low-threshold p, so that calp would see nearer the same impedance in both modes, raised the time
+constant to 122, 158 and 102 ps and the injection offset at slow to 3.5 mV (over its 3.1 mV row),
+and left sampler_modes at 1.85, 2.21 and 3.71 mV; low-threshold p devices in the tap mux as well
+gave 1.84, 0.70 and 3.04 mV. With the wider sampling gate, sampler_modes is 2.45, 3.03 and 2.04 mV
+through signoff, against 1.81, 0.43 and 0.76 mV for the old gates: the larger channel charge splits
+between calp and the hold node by an impedance that still differs between the modes (design review,
+R25).
