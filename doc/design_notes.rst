@@ -462,7 +462,7 @@ vpwr draws about 1 fC more from each hold node, and the hold nodes' common mode 
 0.65 ns into evaluation; the compensation device went from 0.75 to 0.95 um (1.0 um left +3 and +21
 mV at tt and slow, 1.25 um +66 and +78 mV), which leaves it within about 10 mV. The same change took
 the 400 MS/s settling error from 2.2, 8.0 and 1.6 mV to 0.14, 0.89 and 0.17 mV at tt, slow and fast
-(sampler_settle, now met).
+(sampler_settle).
 
 It has a cost. With cs starting at vpwr the tail must first pull it down to a threshold below the
 gates, and the amplifier's nodes cross vdd/2 45 ps (centre amplifier) to 60 ps (outer amplifier, slow
@@ -486,7 +486,7 @@ area at 1.1 V. The isolation gates' p went to 100 um of it and the sampling gate
 stage at 4 um, phi rose 41 ps after phib, and the reading 20 ps after the edge fell inside the p's
 turn-off (-42 dBc at tt); 6 um left 7.5 to 12 mV of injection offset; 8 um, with phi 3 to 6 ps ahead
 of phib, gave 1.8 to 3.0 mV. The sampler bench through signoff then gives -46.7, -46.5 and -66.5 dBc of
-track-mode third harmonic at tt, slow and fast (sampler_hd3, met), time constants of 111.5, 144.3 and
+track-mode third harmonic at tt, slow and fast (sampler_hd3 met), time constants of 111.5, 144.3 and
 94.3 ps, and 0.62 mW of sampler power at tt against 0.32 mW (the plan's budget is 0.3 mW). The time
 constant still misses its 100 ps at tt and slow: the low-threshold p's longer channel and the wider
 compensation devices add to the hold and calp loads, and the tt figure is worse than the old gates'
@@ -500,3 +500,15 @@ gave 1.84, 0.70 and 3.04 mV. With the wider sampling gate, sampler_modes is 2.45
 through signoff, against 1.81, 0.43 and 0.76 mV for the old gates: the larger channel charge splits
 between calp and the hold node by an impedance that still differs between the modes (design review,
 R25).
+
+Both changes were then taken out of the converter again. The .ci/run of commit 7ba3c4c, which held
+them (fresh clone, empty HOME, 57 minutes), gave no bad code anywhere, both mismatch seeds included,
+36.85 dB of sine SNDR at tt (33.44 and 37.77 dB at the slow and fast corners in the staircase's sine
+part run outside CI with the same circuits), and sampler_hd3 and sampler_settle met at every corner.
+But trim_range, met before, fell to -0.55 LSB at the fast corner with seed 1: amplifier 30 came out
+of the linearity bench's untrimmed fit at +8.6 LSB and its search ended at code 0 (the other outer
+amplifiers at -6.6 to +3.0 LSB; seed 2 kept 2.98 LSB of margin). decision_time at the slow corner went
+from 1.813 to 1.888 ns. The compensation width was set at tt and slow only, so a common-mode
+shift at the fast corner, which the four-input stage turns into offsets that grow with T_k, is the
+first suspect; no run has tested it yet. Until trim_range holds, the converter keeps the previous
+sampler and amplifier, and both changes stand as doc/attempts/hold_path.patch.

@@ -7,7 +7,7 @@ netlists (R10 to R18), and the plan was revised for each finding. The staircase'
 C5 in the second cut, and the work on the decision path and the sampler found C6 to C9 in the
 benches and blocks. The bank that fixes C5 was reviewed again from the specification and its own
 plan (C10 to C14). The second cut was reviewed with a moving input and a second reading of the
-revised plan (R19 to R29). Each row gives the failing case, its severity, what the design does
+revised plan (R19 to R29). The probes of the hold path that followed found C15 and C16. Each row gives the failing case, its severity, what the design does
 about it and the test or run that covers it. "CI" marks a check that runs in every CI run; the
 others are make targets whose results are recorded in the README.
 
@@ -155,7 +155,8 @@ others are make targets whose results are recorded in the README.
      - major
      - The calibration row now follows the logic's four-cycle wait and is met at every corner
        (2.98, 1.24 and 1.79 mV). The track row is not fixed: 100.6 ps at tt and 383.6 ps at the
-       slow corner with the array's load (R19 has the attempt that was not kept).
+       slow corner. Low-threshold p devices gave 111.5, 144.3 and 94.3 ps and, like the
+       bootstrapped switches before them, were not kept (R19).
      - sampler_block (sampler_cal, CI; sampler_track, pending, CI)
    * - R16
      - A set trim bit loaded both nodes, so the code moved the amplifier's mean delay by up to
@@ -211,8 +212,10 @@ others are make targets whose results are recorded in the README.
        amplifiers decide. No bench exercised it, and it bears on SNDR near Nyquist.
      - major
      - Measured, not fixed: the sampler bench steps the pins during hold and gives 18.0, 19.8 and
-       16.1% at tt, slow and fast. The bootstrapped attempt, whose isolation switch opened in hold,
-       gave 9 to 10% and was not kept (R19).
+       16.1% at tt, slow and fast (21.4, 22.4 and 20.0% with the low-threshold p gates that were
+       not kept). It is not what distorted the hold:
+       an isolation gate clocked open during hold moved the hold-mode third harmonic by less than
+       1 dB (C15 was the cause), and a linear feedthrough costs no SNDR (R28).
      - sampler_block (hold_feedthrough_pct, printed, CI)
    * - C9
      - The sampler bench's 32 stand-in amplifier inputs present 3.2 to 4.6 fF per hold input,
@@ -266,17 +269,42 @@ others are make targets whose results are recorded in the README.
      - The schematic's lengths are on the grid (1.055 to 4.305 um), and the sweeps that set them
        ran on those values.
      - trim_bank (CI)
+   * - C15
+     - The amplifiers' common source floats in track and only the input devices pull it up, so it
+       ends at the peak that the hold nodes reached during the track phase, not at the held level.
+       A moving input then draws a different charge from the hold nodes at the clock edge than a
+       static one at the same level: 5.4 mV rms of error that no trim sees (-34 dBc at tt), which
+       the plan had put on the pin's feedthrough.
+     - serious
+     - Found and mended, but not kept in the converter: a minimum pfet that lifts cs to vpwr in
+       track, with the compensation device at 0.95 um, took the sine to 36.85 dB at tt, but
+       trim_range fell to -0.55 LSB at the fast corner with seed 1 (design notes, "The hold-mode
+       error came from the amplifiers' common source"; doc/attempts/hold_path.patch).
+     - staircase sine part (sine_sndr at tt, pending, CI); sampler_block (sampler_settle, pending,
+       CI); linearity (trim_range, CI) for the next attempt
+   * - C16
+     - With cs starting from vpwr, the amplifier's nodes cross vdd/2 45 to 60 ps later at tt and 56
+       to 92 ps later at the slow corner; in the .ci/run of 7ba3c4c decision_time went from 1.813
+       to 1.888 ns and the staircase at 400 MS/s from 0 to 43 bad codes at tt.
+     - major
+     - Not fixed; the change is not in the converter (C15). A level nearer a threshold below the highest gate would cost less; an nfet
+       pull-up gated by the amplifier's own nodes, tried in the sampler bench, fought the tail and
+       was slower still (the centre amplifier's node crossed vdd/2 753 ps after its clock, against
+       643 ps with the pfet and 599 ps without, tt). The decision-time work takes it up.
+     - timing (decision_time, pending, CI); staircase (convert_400, stretch, printed, CI)
    * - R19
      - Near Nyquist the converter distorts: a 123 MHz sine gives 30.7 dB of SNDR at tt and 27.6 dB
        at the slow corner, with the held difference at -42 and -36 dBc 20 ps after the edge, worse
        in hold, and a common mode at twice the input frequency that the four-input stage turns into
        an odd error.
      - serious
-     - Not fixed in the converter. A sampler with bootstrapped switches and a bootstrapped dummy met
-       the track-mode budget at every corner in its own deck, but its capacitors load the
-       calibration path and it broke the staircase at the slow corner (design notes, "A
-       bootstrapped sampler that broke calibration at the slow corner"). The converter keeps the
-       transmission gates until the plate charge is taken elsewhere.
+     - Causes found, fix not kept. The hold-mode part was the amplifiers' common source (C15), not
+       the pin; the track-mode part at the slow corner was the gates' p devices (design notes,
+       "Track mode at the slow corner: low-threshold p devices"). With both changes the sine gave
+       36.85 dB at tt (.ci/run of 7ba3c4c), 33.44 dB at slow and 37.77 dB at fast, and sampler_hd3
+       was met at every corner, but trim_range failed at the fast corner with seed 1, so the
+       converter keeps the transmission gates of the second cut (doc/attempts/hold_path.patch).
+       The bootstrapped sampler before it loaded the calibration path and was not kept either.
      - sampler_block (sampler_hd3 at every corner, pending, CI); staircase sine part (sine_sndr at
        tt, pending, CI, and make sine at the slow and fast corners, recorded in the README)
    * - R20
@@ -313,9 +341,10 @@ others are make targets whose results are recorded in the README.
      - Calibration and conversion see different impedances behind the sampling gate, so an
        amplifier trimmed in calibration sits off in conversion.
      - serious
-     - Not fixed yet. The sampler bench now holds the same level from the pins and from the taps
-       at three tap pairs after the logic's four-cycle wait, so the difference has a figure at
-       every corner. The bootstrapped attempt showed the other half of the case: any charge the
+     - Not fixed yet. The wider low-threshold sampling gates made it worse (2.45, 3.03 and 2.04 mV
+       at tt, slow and fast, against 1.81, 0.43 and 0.76 mV) and are not kept. A calibration gate of 48 um n
+       and 64 um low-threshold p did not bring the modes together and slowed the track phase
+       (design notes). The bootstrapped attempt showed the other half of the case: any charge the
        sampler takes from calp every cycle flows through the tap mux in calibration.
      - sampler_block (sampler_modes at every corner, CI); tied_pin in linearity is not built yet
    * - R26

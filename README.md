@@ -10,7 +10,10 @@ sampler's input to each amplifier's taps in turn and trims the amplifier with a 
 its output nodes. Every analog block is transistors and nothing is drawn yet. The calibration logic is
 SystemVerilog with its own bench; the real-number model, the logic's flow and its co-simulation are not
 built. Static inputs convert at every corner, but a sine near Nyquist gives 30.6 dB of SNDR at tt,
-short of the specification's 33 dB, because the sampler distorts in track mode.
+short of the specification's 33 dB: the sampler distorts in track mode at the slow corner, and the
+amplifiers' floating common source turns a moving input into an error in hold. A fix of both reached
+36.85 dB at tt but broke the trim range at one mismatch sample, and is kept aside (see "A moving
+input").
 
 ```
  vinp,vinn -50R-> iso gate -> sampling gate -> holdp,holdn -> 32 vtamp -> 64 falling edges -> folding -> 16 fine pairs -> 16 arbiters -> fine[15:0]
@@ -88,6 +91,25 @@ sampling switch every cycle, which in calibration flows through the tap mux and 
 that node 80 mV below the taps at the slow corner, and the staircase then gave 25 bad codes there.
 The design notes ("A bootstrapped sampler that broke calibration at the slow corner") give the
 steps, and doc/attempts/bootstrapped_sampler.patch is its netlist.
+
+A second attempt found where the hold-mode error comes from: the amplifiers' common source floats in
+track and ends at the peak of the input's path, not at the held level, so a moving input draws a
+different charge from the hold nodes when the amplifiers fire (design notes, "The hold-mode error came
+from the amplifiers' common source"). A pfet that lifts it to vpwr in track, and low-threshold p
+devices in the sampler's gates for the slow corner, gave no bad code at any corner or mismatch sample
+and these sine figures (tt from the .ci/run of commit 7ba3c4c, fresh clone, empty HOME; slow and fast
+from the staircase's sine part run outside CI on the same circuits, as `make sine` runs it):
+
+| corner | SNDR | SFDR | HD3 of the codes |
+|---|---|---|---|
+| tt | 36.85 dB | 46.36 dB | -46.36 dBc |
+| slow | 33.44 dB | 43.26 dB | -47.31 dBc |
+| fast | 37.77 dB | 47.69 dB | -51.62 dBc |
+
+The same run missed trim_range, a row met before: -0.55 LSB at the fast corner with seed 1, where
+amplifier 30 came out at +8.6 LSB untrimmed. It also took decision_time at the slow corner from 1.813
+to 1.888 ns and the 400 MS/s staircase at tt from 0 to 43 bad codes. The converter therefore keeps the
+second cut's sampler and amplifier, and the change is doc/attempts/hold_path.patch.
 
 ## CI time
 
