@@ -455,14 +455,15 @@ differed by 40 mV rms at the edge. When the tail pulls cs down, the charge that 
 draws from its hold node depends on where cs started. A long nfet from cs to ground as a follower
 load (3 to 7 uA) halved the common-mode part but left -35.7 dBc, and was not kept. A minimum pfet
 that lifts cs to vpwr in track, so that every input device is off until the tail turns on, took the
-dynamic error to 1.3 mV rms (-45 dBc) at tt with the old sampler, and the whole converter's sine at
+dynamic error to 1.3 mV rms (-45 dBc) at tt with the old sampler and the 0.75 um compensation, and the whole converter's sine at
 tt, still with the old sampler, from 30.57 to 37.04 dB (staircase at tt outside CI; third harmonic of
 the codes -48.3 dBc). The overlap of cs falling from
 vpwr draws about 1 fC more from each hold node, and the hold nodes' common mode fell by 61 mV at tt
 0.65 ns into evaluation; the compensation device went from 0.75 to 0.95 um (1.0 um left +3 and +21
-mV at tt and slow, 1.25 um +66 and +78 mV), which leaves it within about 10 mV. The same change took
-the 400 MS/s settling error from 2.2, 8.0 and 1.6 mV to 0.14, 0.89 and 0.17 mV at tt, slow and fast
-(sampler_settle).
+mV at tt and slow, 1.25 um +66 and +78 mV); 0.95 um was interpolated from those runs, not simulated, and the fast corner
+was not run. With the low-threshold sampler below as well, the 400 MS/s settling error went from 2.2,
+8.0 and 1.6 mV to 0.14, 0.89 and 0.17 mV at tt, slow and fast (sampler_settle); the cs change alone
+was not run on that row.
 
 It has a cost. With cs starting at vpwr the tail must first pull it down to a threshold below the
 gates, and the amplifier's nodes cross vdd/2 45 ps (centre amplifier) to 60 ps (outer amplifier, slow
@@ -485,7 +486,7 @@ area at 1.1 V. The isolation gates' p went to 100 um of it and the sampling gate
 26 um). Their gates are 4.7 times the old gate area, and the phi driver grew to match: with its first
 stage at 4 um, phi rose 41 ps after phib, and the reading 20 ps after the edge fell inside the p's
 turn-off (-42 dBc at tt); 6 um left 7.5 to 12 mV of injection offset; 8 um, with phi 3 to 6 ps ahead
-of phib, gave 1.8 to 3.0 mV. The sampler bench through signoff then gives -46.7, -46.5 and -66.5 dBc of
+of phib, gave 1.8 to 3.0 mV (9 um was lower at slow and higher at tt and fast). The sampler bench through signoff then gives -46.7, -46.5 and -66.5 dBc of
 track-mode third harmonic at tt, slow and fast (sampler_hd3 met), time constants of 111.5, 144.3 and
 94.3 ps, and 0.62 mW of sampler power at tt against 0.32 mW (the plan's budget is 0.3 mW). The time
 constant still misses its 100 ps at tt and slow: the low-threshold p's longer channel and the wider
