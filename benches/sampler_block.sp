@@ -108,8 +108,8 @@ xia1 da hp cs vgnd sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58
 xia2 da ta cs vgnd sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xib1 db hn cs vgnd sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xib2 db tb cs vgnd sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xdp clk hp clk vgnd sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.22 as=0.22 pd=2.08 ps=2.08
-xdn clk hn clk vgnd sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.22 as=0.22 pd=2.08 ps=2.08
+xdp clk hp clk vgnd sky130_fd_pr__nfet_01v8 w=1.05 l=0.5 ad=0.305 as=0.305 pd=2.68 ps=2.68
+xdn clk hn clk vgnd sky130_fd_pr__nfet_01v8 w=1.05 l=0.5 ad=0.305 as=0.305 pd=2.68 ps=2.68
 xca na vpwr da vgnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcb nb vpwr db vgnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xt cs clk vgnd vgnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -118,6 +118,7 @@ xpb nb clk vpwr vpwr sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xna na vgnd sky130_fd_pr__cap_mim_m3_1 w=4 l=8 mult=1
 xnb nb vgnd sky130_fd_pr__cap_mim_m3_1 w=4 l=8 mult=1
 cwt cs vgnd 2f
+xpcs cs clk vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends amplifier_load
 
 * stand-in clock tree, as in vtamp_array

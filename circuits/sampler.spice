@@ -6,12 +6,13 @@
 + vpwr vgnd
 
 * sampling phases
-* phib takes three stages and phi two, sized so that phib leads by about 10 to 20 ps.
-* The injection of the two sides balances best with that lead.
-xa1n clka clk vgnd vgnd sky130_fd_pr__nfet_01v8 w=1.75 l=0.15 ad=0.51 as=0.51 pd=4.08 ps=4.08 $ slow first stage delays phi to match phib
-xa1p clka clk vpwr vpwr sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.01 as=1.01 pd=7.58 ps=7.58 $ twice the n width for equal edges
-xa2n phi clka vgnd vgnd sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ drives both main p gates (52 um)
-xa2p phi clka vpwr vpwr sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ twice the n width for equal edges
+* phib takes three stages and phi two. phi rises 4, 6 and 3 ps (tt, slow, fast) before phib
+* falls through vdd/2. Of first stages of 6, 8, 9 and 10 um, 8 um gave the smallest injection offset
+* at tt and fast and 9 um at slow (sampler bench); 6 um, with phi 10 ps late, left 7.5 to 12 mV.
+xa1n clka clk vgnd vgnd sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ sets the lead of phi over phib
+xa1p clka clk vpwr vpwr sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ twice the n width for equal edges
+xa2n phi clka vgnd vgnd sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ drives both main p gates (2 x 52 um x 0.35 um, about 0.35 pF) in about 30 ps
+xa2p phi clka vpwr vpwr sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ twice the n width for equal edges
 xb1n clkb clk vgnd vgnd sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ keeps the clk pin near 25 fF
 xb1p clkb clk vpwr vpwr sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twice the n width
 xb2n clkc clkb vgnd vgnd sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ fanout near 3
@@ -24,8 +25,8 @@ xb3p phib clkc vpwr vpwr sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.2
 * from the hold node only after the main switch has opened.
 xd1n phid phib vgnd vgnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two 11 um dummy n gates
 xd1p phid phib vpwr vpwr sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the n width
-xd2n phibd phi vgnd vgnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two 13 um dummy p gates
-xd2p phibd phi vpwr vpwr sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the n width
+xd2n phibd phi vgnd vgnd sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ two 26 um x 0.35 um dummy p gates
+xd2p phibd phi vpwr vpwr sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ twice the n width
 
 * mode
 xm1n calb cal vgnd vgnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ static, switches within a hold phase
@@ -36,24 +37,29 @@ xm2p calh calb vpwr vpwr sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.4
 * Every switch sits in its own well tied to its driven node (n devices in p-wells over
 * deep n-well), because with body effect neither device conducts near 1.0 V at the slow
 * corner. The dummies share the main switch's wells.
+* The p devices of the isolation and sampling gates are low-threshold (pfet_01v8_lvt, whose
+* shortest length is 0.35 um). From 0.9 to 1.3 V at the slow corner a regular p passes 0.04 to
+* 1.36 mS per 10 um and the n above 1.0 V almost nothing, so the gates' resistance nearly
+* quadrupled near 1.0 V and the held difference 20 ps after the edge carried -34 dBc of third
+* harmonic at 123 MHz; the low-threshold p passes 0.66 to 1.69 mS per 10 um over the same range.
 
 * vinp side
 xisopn calp calb vinp vinp sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=18 ad=14.5 as=16.11 pd=105.22 ps=116.91 $ static, wide to keep the track time constant near 0.1 ns
-xisopp calp calh vinp vinp sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=18 ad=14.5 as=16.11 pd=105.22 ps=116.91 $ static, same width as n
+xisopp calp calh vinp vinp sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=18 ad=14.5 as=16.11 pd=105.22 ps=116.91 $ static, same width as n; low threshold for the upper inputs at the slow corner
 xswpn holdp phib calp calp sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=4 ad=3.19 as=4.78 pd=23.16 ps=34.74 $ sets the track time constant against injection
-xswpp holdp phi calp calp sky130_fd_pr__pfet_01v8 w=26 l=0.15 nf=6 ad=3.77 as=5.03 pd=27.74 ps=36.99 $ wider p carries 1.1 to 1.3 V at the slow corner
+xswpp holdp phi calp calp sky130_fd_pr__pfet_01v8_lvt w=52 l=0.35 nf=8 ad=7.54 as=9.43 pd=54.32 ps=67.9 $ carries 1.1 to 1.3 V at the slow corner: track time constant 0.14 ns there, against 0.37 ns with the regular 26 um p
 xdumpn holdp phid holdp calp sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=2 ad=1.59 as=3.19 pd=11.58 ps=23.16 $ half of the main n
-xdumpp holdp phibd holdp calp sky130_fd_pr__pfet_01v8 w=13 l=0.15 nf=4 ad=1.88 as=2.83 pd=14.16 ps=21.24 $ half of the main p
+xdumpp holdp phibd holdp calp sky130_fd_pr__pfet_01v8_lvt w=26 l=0.35 nf=4 ad=3.77 as=5.66 pd=27.16 ps=40.74 $ half of the main p
 xcalpn calp calh muxp calp sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ static, sized for one-phase tap settling
 xcalpp calp calb muxp calp sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=6 ad=4.64 as=6.19 pd=33.74 ps=44.99 $ wider p for the upper taps
 
 * vinn side
 xisonn caln calb vinn vinn sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=18 ad=14.5 as=16.11 pd=105.22 ps=116.91
-xisonp caln calh vinn vinn sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=18 ad=14.5 as=16.11 pd=105.22 ps=116.91
+xisonp caln calh vinn vinn sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=18 ad=14.5 as=16.11 pd=105.22 ps=116.91
 xswnn holdn phib caln caln sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=4 ad=3.19 as=4.78 pd=23.16 ps=34.74
-xswnp holdn phi caln caln sky130_fd_pr__pfet_01v8 w=26 l=0.15 nf=6 ad=3.77 as=5.03 pd=27.74 ps=36.99
+xswnp holdn phi caln caln sky130_fd_pr__pfet_01v8_lvt w=52 l=0.35 nf=8 ad=7.54 as=9.43 pd=54.32 ps=67.9
 xdumnn holdn phid holdn caln sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=2 ad=1.59 as=3.19 pd=11.58 ps=23.16
-xdumnp holdn phibd holdn caln sky130_fd_pr__pfet_01v8 w=13 l=0.15 nf=4 ad=1.88 as=2.83 pd=14.16 ps=21.24
+xdumnp holdn phibd holdn caln sky130_fd_pr__pfet_01v8_lvt w=26 l=0.35 nf=4 ad=3.77 as=5.66 pd=27.16 ps=40.74
 xcalnn caln calh muxn caln sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 xcalnp caln calb muxn caln sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=6 ad=4.64 as=6.19 pd=33.74 ps=44.99
 
@@ -264,14 +270,14 @@ cwireholdp holdp vgnd 5f
 cpwellvinp vinp vpwr 100f
 cnwellvinp vinp vgnd 30f
 cpwellcalp calp vpwr 57f
-cnwellcalp calp vgnd 21.3f
+cnwellcalp calp vgnd 33f
 cwirecaln caln vgnd 5f
 cwiremuxn muxn vgnd 25f
 cwireholdn holdn vgnd 5f
 cpwellvinn vinn vpwr 100f
 cnwellvinn vinn vgnd 30f
 cpwellcaln caln vpwr 57f
-cnwellcaln caln vgnd 21.3f
+cnwellcaln caln vgnd 33f
 cpwellt1 t1 vpwr 32f
 cnwellt1 t1 vgnd 14.4f
 cpwellt3 t3 vpwr 32f

@@ -9,10 +9,15 @@ xib2 db tb cs vgnd sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58
 
 * hold charge compensation
 * The tail pulls cs down at the clock edge and the input channels then draw about 3 fC each from the
-* floating hold nodes (370 mV of droop across the array without this). A half-size device with source
-* and drain on the clock gives that charge back as its own channel vanishes.
-xdp clk hp clk vgnd sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.22 as=0.22 pd=2.08 ps=2.08
-xdn clk hn clk vgnd sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.22 as=0.22 pd=2.08 ps=2.08
+* floating hold nodes (370 mV of droop across the array without this), and the overlap of cs falling
+* from vpwr about 1 fC more. A device of 0.7 of the input's width with source and drain on the clock
+* gives that charge back as its own channel vanishes. With 1.05 um the hold nodes' common mode 0.65 ns
+* into evaluation is +7 to +9, +12 to +13 and +0.5 to +4 mV off at tt, slow and fast (sampler bench
+* stand-ins, held at mid-scale and at +-full scale), within 3 mV of what the amplifier without the cs
+* precharge left with 0.75 um. 0.95 um left -14, -6 and -23 mV, and the four-input stage turned the
+* -23 mV at fast into untrimmed offsets that tilted with T_k, past the trim range at amplifier 30.
+xdp clk hp clk vgnd sky130_fd_pr__nfet_01v8 w=1.05 l=0.5 ad=0.305 as=0.305 pd=2.68 ps=2.68
+xdn clk hn clk vgnd sky130_fd_pr__nfet_01v8 w=1.05 l=0.5 ad=0.305 as=0.305 pd=2.68 ps=2.68
 
 * cascodes
 * keep the input drains near 1 V while the nodes fall, so little drain swing reaches the hold nodes
@@ -22,6 +27,13 @@ xcb nb vpwr db vgnd sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 * tail
 * a switch, not a current source: cs stays near ground so the low taps keep their overdrive
 xt cs clk vgnd vgnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* common-source precharge
+* Left floating in track, cs rose to the highest gate minus a threshold that the hold nodes had
+* reached during the track phase, so a moving input left a different cs, and a different charge
+* drawn from the hold nodes at the clock edge, than a static one at the same held level. Lifted
+* to vpwr in track, every input device is off until the tail pulls cs down, whatever the input did.
+xpcs cs clk vpwr vpwr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum: cs is about 10 fF and has the whole track phase
 
 * precharge
 xpa na clk vpwr vpwr sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
