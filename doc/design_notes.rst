@@ -521,14 +521,15 @@ The sampler bench's stand-ins, held at mid-scale and at +-full scale (decks run 
 put the hold nodes' common mode 0.65 ns into evaluation at -14, -6 and -23 mV at tt, slow and fast
 with the 0.95 um compensation device, where the amplifier without the cs precharge and with 0.75 um
 had left +5, +10 and -2 mV. The linearity bench at the fast corner with both seeds showed what the
--23 mV did: the untrimmed offsets of amplifiers 0 to 8 fell by 2 to 6 LSB and those of 24 to 31 rose
-by 1 to 10 LSB against the previous amplifier, the tilt with T_k that the four-input stage gives a
-common-mode error (the draws also differ, since the added devices move the mismatch sequence).
+-23 mV did: the untrimmed offsets of amplifiers 0 to 7 averaged -2.3 LSB and those of 24 to 31 +2.0
+and +2.4 LSB with seeds 1 and 2, against +0.9 and -1.7, and -0.2 and -0.1 LSB with the previous
+amplifier, the tilt with T_k that the four-input stage gives a common-mode error (the draws differ
+too, since the added devices move the mismatch sequence), and amplifier 30 reached +8.6 LSB.
 1.0, 1.05 and 1.1 um gave -3, +7 and +18 mV at tt, +3, +12 and +22 mV at slow and -12, +0.5 and +12
 mV at fast; 1.05 um is within 3 mV of the old amplifier at every corner, and the held difference
 (0.387, 0.386 and 0.384 V for a 0.4 V input) is the old one's too. With 1.05 um the linearity bench
 at the fast corner (run outside CI) gives trim_range margins of 1.33 and 3.20 LSB with seeds 1 and 2
-and no tilt (mean untrimmed offset of amplifiers 0 to 7 and 24 to 31 within 0.8 LSB of each other),
+and no tilt left (amplifiers 0 to 7 average -0.4 and -0.5 LSB, 24 to 31 +0.3 and +0.8 LSB),
 offset_trimmed 1.12 and 0.87 LSB, and amplifier 30 still the largest at +5.9 LSB with seed 1. The
 sampler bench gives sampler_hd3 at -46.7, -46.4 and -68.3 dBc and sampler_settle at 0.16, 0.97 and
 0.17 mV at tt, slow and fast (met), sampler_track 114.1, 147.8 and 96.3 ps and sampler_modes 1.89,
