@@ -534,3 +534,13 @@ offset_trimmed 1.12 and 0.87 LSB, and amplifier 30 still the largest at +5.9 LSB
 sampler bench gives sampler_hd3 at -46.7, -46.4 and -68.3 dBc and sampler_settle at 0.16, 0.97 and
 0.17 mV at tt, slow and fast (met), sampler_track 114.1, 147.8 and 96.3 ps and sampler_modes 1.89,
 3.15 and 2.10 mV (missed). Both changes are back in the converter with the 1.05 um device.
+
+The wider device also gives back part of the decision delay that the cs precharge cost, because the
+amplifier's nodes fall faster from a higher common mode. In the same stand-ins (decks run outside
+signoff, mid-scale input), the centre amplifier's node crossed vdd/2 604 ps after its branch clock
+without the cs precharge (0.75 um), 623 ps with it at 1.05 um (643 ps at 0.95 um) and 612 ps with an
+nfet of 0.42 um from vpwr to cs driven by the clock's complement, which stops cs near vpwr less a
+threshold (1.01 V at tt, 0.80 V at slow) and needed 0.95 um of compensation. At the slow corner the
+same three gave 650, 678 and 659 ps. The nfet would win back 10 to 20 ps of the 19 to 28 ps that
+the pfet costs, for a second clock pin on every amplifier, and at the slow corner its 0.80 V sits
+near the point where the upper inputs start to pull cs again; it is not in the converter.
