@@ -544,3 +544,18 @@ threshold (1.01 V at tt, 0.80 V at slow) and needed 0.95 um of compensation. At 
 same three gave 650, 678 and 659 ps. The nfet would win back 10 to 20 ps of the 19 to 28 ps that
 the pfet costs, for a second clock pin on every amplifier, and at the slow corner its 0.80 V sits
 near the point where the upper inputs start to pull cs again; it is not in the converter.
+
+Where sampler_modes misses
+--------------------------
+
+The sampler bench's first transient, run alone with signoff's spice settings (decks run outside
+signoff; the ngspice init file that signoff writes, ngbehavior=hsa among it, moved the slow figure
+from 2.60 to 3.15 mV, so it was used for these), splits sampler_modes by level and instant. 20 ps
+after the sampling edge the tied and the pin readings differ by +1.29, -0.01 and -1.89 mV at a = 0,
+15 and 31 at tt, +3.15, +1.35 and -3.14 mV at slow and +1.82, +0.10 and -2.10 mV at fast; 0.65 ns
+after it, near where the amplifiers decide, by at most 0.94, 0.74 and 0.35 mV. The miss is in the
+early reading, it is odd in the level, and it has gone by the decision instant: a level-dependent
+charge that the sampling gate leaves on calp, which calp returns through the pin fast in conversion
+and through the tap mux more slowly in calibration, and which the hold node follows through the
+switches' wells (about 20% in hold, C8) until calp has settled. A calibration path with the pin's
+time constant at the edge is the next thing to try; the row judges both instants and stays missed.
