@@ -554,8 +554,8 @@ from 2.60 to 3.15 mV, so it was used for these), splits sampler_modes by level a
 after the sampling edge the tied and the pin readings differ by +1.29, -0.01 and -1.89 mV at a = 0,
 15 and 31 at tt, +3.15, +1.35 and -3.14 mV at slow and +1.82, +0.10 and -2.10 mV at fast; 0.65 ns
 after it, near where the amplifiers decide, by at most 0.94, 0.74 and 0.35 mV. The miss is in the
-early reading, it is odd in the level, and it has gone by the decision instant: a level-dependent
-charge that the sampling gate leaves on calp, which calp returns through the pin fast in conversion
+early reading, it is odd in the level, and it has gone by the decision instant. The likely cause,
+not yet probed on calp itself, is a level-dependent charge that the sampling gate leaves on calp, which calp returns through the pin fast in conversion
 and through the tap mux more slowly in calibration, and which the hold node follows through the
 switches' wells (about 20% in hold, C8) until calp has settled. A calibration path with the pin's
 time constant at the edge is the next thing to try; the row judges both instants and stays missed.
