@@ -511,8 +511,8 @@ of the linearity bench's untrimmed fit at +8.6 LSB and its search ended at code 
 amplifiers at -6.6 to +3.0 LSB; seed 2 kept 2.98 LSB of margin). decision_time at the slow corner went
 from 1.813 to 1.888 ns. The compensation width was set at tt and slow only, so a common-mode
 shift at the fast corner, which the four-input stage turns into offsets that grow with T_k, is the
-first suspect; no run has tested it yet. Until trim_range holds, the converter keeps the previous
-sampler and amplifier, and both changes stand as doc/attempts/hold_path.patch.
+first suspect. The changes were kept aside as a patch while the next section tested it; they are back
+in the converter since commit 81e1a90, and the patch is gone.
 
 The compensation width at the fast corner
 -----------------------------------------
@@ -533,12 +533,16 @@ and no tilt left (amplifiers 0 to 7 average -0.4 and -0.5 LSB, 24 to 31 +0.3 and
 offset_trimmed 1.12 and 0.87 LSB, and amplifier 30 still the largest at +5.9 LSB with seed 1. The
 sampler bench gives sampler_hd3 at -46.7, -46.4 and -68.3 dBc and sampler_settle at 0.16, 0.97 and
 0.17 mV at tt, slow and fast (met), sampler_track 114.1, 147.8 and 96.3 ps and sampler_modes 1.89,
-3.15 and 2.10 mV (missed). Both changes are back in the converter with the 1.05 um device.
+3.15 and 2.10 mV (missed). Both changes are back in the converter with the 1.05 um device. These
+common-mode decks ran without the ngspice init file that signoff writes; run again with it, 1.05 um
+gave +7.4 to +9.7 mV at tt and +1.1 to +4.5 mV at fast, within 1 mV of the figures above. The
+.ci/run of b1d1582 then gave trim_range margins of 3.46 and 5.49, 1.52 and 3.09, and 1.33 and 3.20
+LSB at tt, slow and fast with seeds 1 and 2, no bad code anywhere, and 37.12 dB of sine SNDR at tt.
 
 The wider device also gives back part of the decision delay that the cs precharge cost, because the
 amplifier's nodes fall faster from a higher common mode. In the same stand-ins (decks run outside
 signoff, mid-scale input), the centre amplifier's node crossed vdd/2 604 ps after its branch clock
-without the cs precharge (0.75 um), 623 ps with it at 1.05 um (643 ps at 0.95 um) and 612 ps with an
+without the cs precharge (0.75 um), 623 ps with it at 1.05 um and 612 ps with an
 nfet of 0.42 um from vpwr to cs driven by the clock's complement, which stops cs near vpwr less a
 threshold (1.01 V at tt, 0.80 V at slow) and needed 0.95 um of compensation. At the slow corner the
 same three gave 650, 678 and 659 ps. The nfet would win back 10 to 20 ps of the 19 to 28 ps that
@@ -559,3 +563,17 @@ not yet probed on calp itself, is a level-dependent charge that the sampling gat
 and through the tap mux more slowly in calibration, and which the hold node follows through the
 switches' wells (about 20% in hold, C8) until calp has settled. A calibration path with the pin's
 time constant at the edge is the next thing to try; the row judges both instants and stays missed.
+
+The sine at the slow corner after the width change
+--------------------------------------------------
+
+make sine on the committed circuits (outside CI) gave 37.09 dB at fast and 31.94 dB at slow, where
+the same change with 0.95 um compensation devices had given 37.77 and 33.44 dB (tt 37.12 dB in the
+.ci/run of b1d1582, 36.85 dB with 0.95 um). At slow the codes' third harmonic is -41.39 dBc and the
+SNDR sits 9.5 dB under the SFDR, and the held difference's third harmonic is -47.33 dBc 20 ps after
+the edge and -38.08 dBc at the decision instant (a raw figure that still holds the static droop the
+trim removes). The slow corner is not a row of the specification's sine (sine_sndr is judged at tt),
+but it misses the 33 dB that the plan expects there. Which part of the 1.5 dB the wider device cost
+and which part comes from the static trim errors at slow (amplifiers 0 to 2 end 0.8 to 2.0 LSB below
+their transitions with both mismatch seeds) was not split; a sine with the codes of an ideal trim is
+the run that would split it.

@@ -7,8 +7,9 @@ netlists (R10 to R18), and the plan was revised for each finding. The staircase'
 C5 in the second cut, and the work on the decision path and the sampler found C6 to C9 in the
 benches and blocks. The bank that fixes C5 was reviewed again from the specification and its own
 plan (C10 to C14). The second cut was reviewed with a moving input and a second reading of the
-revised plan (R19 to R29). The probes of the hold path that followed found C15 and C16. Each row gives the failing case, its severity, what the design does
-about it and the test or run that covers it. "CI" marks a check that runs in every CI run; the
+revised plan (R19 to R29). The probes of the hold path that followed found C15 and C16, and the
+linearity bench at the fast corner found C17 in the first fix of C15. Each row gives the failing
+case, its severity, what the design does about it and the test or run that covers it. "CI" marks a check that runs in every CI run; the
 others are make targets whose results are recorded in the README.
 
 .. list-table::
@@ -211,9 +212,9 @@ others are make targets whose results are recorded in the README.
        because the sampling devices' wells sit on the node that follows the pin until the
        amplifiers decide. No bench exercised it, and it bears on SNDR near Nyquist.
      - major
-     - Measured, not fixed: the sampler bench steps the pins during hold and gives 18.0, 19.8 and
-       16.1% at tt, slow and fast (21.4, 22.4 and 20.0% with the low-threshold p gates that were
-       not kept). It is not what distorted the hold:
+     - Measured, not fixed: the sampler bench steps the pins during hold and gives 20.7, 21.6 and
+       19.4% at tt, slow and fast with the low-threshold p gates (.ci/run of b1d1582; 18.0, 19.8 and
+       16.1% with the regular gates). It is not what distorted the hold:
        an isolation gate clocked open during hold moved the hold-mode third harmonic by less than
        1 dB (C15 was the cause), and a linear feedthrough costs no SNDR (R28).
      - sampler_block (hold_feedthrough_pct, printed, CI)
@@ -276,37 +277,52 @@ others are make targets whose results are recorded in the README.
        static one at the same level: 5.4 mV rms of error that no trim sees (-34 dBc at tt), which
        the plan had put on the pin's feedthrough.
      - serious
-     - Found and mended, but not kept in the converter: a minimum pfet that lifts cs to vpwr in
-       track, with the compensation device at 0.95 um, took the sine to 36.85 dB at tt, but
-       trim_range fell to -0.55 LSB at the fast corner with seed 1 (design notes, "The hold-mode
-       error came from the amplifiers' common source"; doc/attempts/hold_path.patch).
-     - staircase sine part (sine_sndr at tt, pending, CI); sampler_block (sampler_settle, pending,
-       CI); linearity (trim_range, CI) for the next attempt
+     - Fixed: a minimum pfet lifts cs to vpwr in track, and the compensation device is 1.05 um
+       (C17). The .ci/run of b1d1582 gave 37.12 dB of sine SNDR at tt, sampler_settle met at every
+       corner and trim_range met at every corner and sample (design notes, "The hold-mode error came
+       from the amplifiers' common source").
+     - staircase sine part (sine_sndr at tt, CI; make sine at slow and fast, README);
+       sampler_block (sampler_settle, CI); linearity (trim_range, CI)
    * - C16
      - With cs starting from vpwr, the amplifier's nodes cross vdd/2 45 to 60 ps later at tt and 56
        to 92 ps later at the slow corner; in the .ci/run of 7ba3c4c decision_time went from 1.813
        to 1.888 ns and the staircase at 400 MS/s from 0 to 43 bad codes at tt.
      - major
-     - Not fixed; the change is not in the converter (C15). A level nearer a threshold below the highest gate would cost less; an nfet
-       pull-up gated by the amplifier's own nodes, tried in the sampler bench, fought the tail and
-       was slower still (the centre amplifier's node crossed vdd/2 753 ps after its clock, against
-       643 ps with the pfet and 599 ps without, tt). The decision-time work takes it up.
+     - Not fixed. With the 1.05 um compensation device of C17 the cost fell to 19 ps at tt and 28
+       ps at slow (centre amplifier, stand-ins), and decision_time is 1.857 ns against 1.813 ns
+       before the change (.ci/run of b1d1582); convert_400 has 18 bad codes. An nfet from vpwr
+       driven by the clock's complement, which stops cs near vpwr less a threshold, would win back
+       10 to 20 ps for a second clock pin on every amplifier; an nfet pull-up gated by the
+       amplifier's own nodes fought the tail and was slower. The decision-time work takes it up.
      - timing (decision_time, pending, CI); staircase (convert_400, stretch, printed, CI)
+   * - C17
+     - With the cs precharge, a compensation device of 0.95 um left the hold nodes' common mode 23
+       mV low 0.65 ns into evaluation at the fast corner (-14 and -6 mV at tt and slow), and the
+       four-input stage turned it into untrimmed offsets that tilted with T_k: trim_range fell to
+       -0.55 LSB at the fast corner with seed 1 (.ci/run of 7ba3c4c). The width had been set at tt
+       and slow only.
+     - serious
+     - Fixed: 1.05 um, which keeps the common mode within 3 mV of the amplifier without the
+       precharge at every corner (+7 to +9, +12 to +13 and +0.5 to +4 mV at tt, slow and fast);
+       trim_range then has 1.33 and 3.20 LSB at the fast corner and at least 1.52 LSB everywhere
+       (.ci/run of b1d1582; design notes, "The compensation width at the fast corner").
+     - linearity (trim_range at every corner and sample, CI)
    * - R19
      - Near Nyquist the converter distorts: a 123 MHz sine gives 30.7 dB of SNDR at tt and 27.6 dB
        at the slow corner, with the held difference at -42 and -36 dBc 20 ps after the edge, worse
        in hold, and a common mode at twice the input frequency that the four-input stage turns into
        an odd error.
      - serious
-     - Causes found, fix not kept. The hold-mode part was the amplifiers' common source (C15), not
-       the pin; the track-mode part at the slow corner was the gates' p devices (design notes,
-       "Track mode at the slow corner: low-threshold p devices"). With both changes the sine gave
-       36.85 dB at tt (.ci/run of 7ba3c4c), 33.44 dB at slow and 37.77 dB at fast, and sampler_hd3
-       was met at every corner, but trim_range failed at the fast corner with seed 1, so the
-       converter keeps the transmission gates of the second cut (doc/attempts/hold_path.patch).
-       The bootstrapped sampler before it loaded the calibration path and was not kept either.
-     - sampler_block (sampler_hd3 at every corner, pending, CI); staircase sine part (sine_sndr at
-       tt, pending, CI, and make sine at the slow and fast corners, recorded in the README)
+     - Fixed at tt and fast, not yet at slow. The hold-mode part was the amplifiers' common
+       source (C15, with C17), not the pin;
+       the track-mode part at the slow corner was the gates' p devices, now low-threshold (design
+       notes, "Track mode at the slow corner: low-threshold p devices"). The .ci/run of b1d1582
+       gave 37.12 dB at tt and sampler_hd3 met at every corner (-46.7, -46.4 and -68.3 dBc); make
+       sine gave 31.94 dB at slow, short of 33 dB, and 37.09 dB at fast (README; 33.44 dB at slow with
+       0.95 um compensation devices). The bootstrapped sampler before
+       it loaded the calibration path and was not kept.
+     - sampler_block (sampler_hd3 at every corner, CI); staircase sine part (sine_sndr at tt, CI,
+       and make sine at the slow and fast corners, recorded in the README)
    * - R20
      - The path bench's codes come from pin readings and a step from another netlist, so the
        calibration path's own error is hidden and T1 to T7 end 0.7 to 3.4 LSB off at the slow corner.
@@ -341,8 +357,11 @@ others are make targets whose results are recorded in the README.
      - Calibration and conversion see different impedances behind the sampling gate, so an
        amplifier trimmed in calibration sits off in conversion.
      - serious
-     - Not fixed yet. The wider low-threshold sampling gates made it worse (2.45, 3.03 and 2.04 mV
-       at tt, slow and fast, against 1.81, 0.43 and 0.76 mV) and are not kept. A calibration gate of 48 um n
+     - Not fixed yet. The wider low-threshold sampling gates, kept for R19, made it worse (1.89,
+       3.15 and 2.10 mV at tt, slow and fast in the .ci/run of b1d1582, against 1.81, 0.43 and 0.76
+       mV). The miss is in the reading 20 ps after the edge and odd in the level; 0.65 ns after it
+       the modes agree within 0.94 mV at every corner (design notes, "Where sampler_modes misses").
+       A calibration gate of 48 um n
        and 64 um low-threshold p did not bring the modes together and slowed the track phase
        (design notes). The bootstrapped attempt showed the other half of the case: any charge the
        sampler takes from calp every cycle flows through the tap mux in calibration.

@@ -9,11 +9,8 @@ clock-gated hold latches deliver 16 fine and 3 coarse bits. At power-up the cali
 sampler's input to each amplifier's taps in turn and trims the amplifier with a constant-load MIM bank on
 its output nodes. Every analog block is transistors and nothing is drawn yet. The calibration logic is
 SystemVerilog with its own bench; the real-number model, the logic's flow and its co-simulation are not
-built. Static inputs convert at every corner, but a sine near Nyquist gives 30.6 dB of SNDR at tt,
-short of the specification's 33 dB: the sampler distorts in track mode at the slow corner, and the
-amplifiers' floating common source turns a moving input into an error in hold. A fix of both reached
-36.85 dB at tt but broke the trim range at one mismatch sample, and is kept aside (see "A moving
-input").
+built. Static inputs convert at every corner and mismatch sample, and a coherent sine near Nyquist
+gives 37.1 dB of SNDR at tt (see "A moving input").
 
 ```
  vinp,vinn -50R-> iso gate -> sampling gate -> holdp,holdn -> 32 vtamp -> 64 falling edges -> folding -> 16 fine pairs -> 16 arbiters -> fine[15:0]
@@ -25,40 +22,40 @@ input").
 ## Results
 
 Every figure below is from the schematic (junction areas and estimated wire loads, no layout) and from
-one run, named RUN below: `.ci/run` of commit 7ba81bc on a fresh clone with an empty HOME, on an
+one run, named RUN below: `.ci/run` of commit b1d1582 on a fresh clone with an empty HOME, on an
 eight-core machine with 24 GB on 2026-12-22. It passed, and `signoff run` ended `SIGNOFF OPEN`. The
-commits after it add these results, the spectrum plot from its tt run and the pending list's figures,
-and change no circuit or bench.
+commits after it add these results, design notes, the spectrum plot from its tt run and the pending
+list's figures, and change no circuit or bench.
 
 | row | limit | figure | corner or sample |
 |---|---|---|---|
 | convert_typical | 0 bad codes | 0 of 68 (met) | tt |
 | convert_corners | 0 bad codes | 0 at tt, slow and fast (met) | every corner |
 | convert_mismatch | 0 bad codes | 0 with seed 1 and seed 2 (met) | tt |
-| power | at most 8 mW | 6.88 mW (met) | tt |
-| convert_400 (stretch) | 0 bad codes | 0 of 68 | tt |
-| sine_sndr (project) | at least 33 dB | 30.57 dB (SFDR 31.80 dB, HD3 -31.80 dBc) | tt |
-| sine_sndr_stretch (project, stretch) | at least 35 dB | 30.57 dB | tt |
-| fold_margin (project) | at least 10 ps | tt 34.3, slow 36.0, fast 27.6 ps (met) | every corner |
-| fold_margin_mismatch (project) | at least 10 ps | seed 1 33.3, seed 2 30.2 ps (met) | tt |
-| trim_residual (project) | no amplifier outside [0, 1 step) | tt 5, slow 6, fast 0 | every corner |
-| trim_residual_mismatch (project) | as above | seed 1 1, seed 2 1 | tt |
-| trim_step (project) | at most 0.25 LSB | tt 0.159, slow 0.137, fast 0.157 LSB (met) | every corner |
-| fold_group_margin (project) | at least 10 ps | tt 47.0, slow 64.6, fast 35.1 ps (met) | every corner |
-| offset_trimmed | within 0.3 LSB | tt 0.52 and 0.49, slow 2.15 and 3.36, fast 1.79 and 0.70 LSB (seed 1 and seed 2) | both samples at every corner |
-| trim_range | margin at least 0 | tt 4.16 and 4.00, slow 2.42 and 1.88, fast 3.58 and 3.28 LSB (met) | both samples at every corner |
-| vt_gain (stretch) | at least 1 ps/mV | tt 0.64 and 0.72, slow 0.57 and 0.84, fast 0.43 and 0.59 ps/mV | both samples at every corner |
-| decision_time | at most 1.6 ns | 1.813 ns at T31 (T1 1.702, T2 1.710, T16 1.782, T32 1.809, T33 1.804, T63 1.708 ns), trims at the middle code | slow |
+| power | at most 8 mW | 7.46 mW (met) | tt |
+| convert_400 (stretch) | 0 bad codes | 18 of 68 | tt |
+| sine_sndr (project) | at least 33 dB | 37.12 dB (met; SFDR 46.04 dB, HD3 -46.29 dBc) | tt |
+| sine_sndr_stretch (project, stretch) | at least 35 dB | 37.12 dB (met) | tt |
+| fold_margin (project) | at least 10 ps | tt 34.9, slow 34.2, fast 27.9 ps (met) | every corner |
+| fold_margin_mismatch (project) | at least 10 ps | seed 1 27.2, seed 2 29.2 ps (met) | tt |
+| trim_residual (project) | no amplifier outside [0, 1 step) | tt 1, slow 2, fast 2 | every corner |
+| trim_residual_mismatch (project) | as above | seed 1 2, seed 2 5 | tt |
+| trim_step (project) | at most 0.25 LSB | tt 0.161, slow 0.151, fast 0.179 LSB (met) | every corner |
+| fold_group_margin (project) | at least 10 ps | tt 45.2, slow 62.0, fast 33.7 ps (met) | every corner |
+| offset_trimmed | within 0.3 LSB | tt 0.32 and 0.49, slow 1.88 and 2.05, fast 1.12 and 0.87 LSB (seed 1 and seed 2) | both samples at every corner |
+| trim_range | margin at least 0 | tt 3.46 and 5.49, slow 1.52 and 3.09, fast 1.33 and 3.20 LSB (met) | both samples at every corner |
+| vt_gain (stretch) | at least 1 ps/mV | tt 0.92 and 0.74, slow 1.20 and 1.04, fast 0.60 and 0.53 ps/mV | both samples at every corner |
+| decision_time | at most 1.6 ns | 1.857 ns at T31 (T1 1.727, T2 1.742, T16 1.821, T32 1.854, T33 1.847, T63 1.741 ns), trims at the middle code | slow |
 | cal_cycles | at most 4,096 | 2,048 (met) | logic bench |
 | logic_bench, logic_reset | 0 | 0 and 0 (met) | logic bench |
 | arbiter_decisions, arbiter_hold, arbiter_reset | 0 | 0 (met) | every corner |
-| sampler_track | at most 100 ps | tt 100.6, slow 383.6, fast 72.7 ps | every corner |
-| sampler_settle | at most 1.25 mV | tt 2.30, slow 8.62, fast 1.63 mV | every corner |
-| sampler_injection | at most 3.1 mV | tt 0.24, slow 0.42, fast 0.65 mV (met) | every corner |
-| sampler_cal | at most 3.1 mV | tt 2.98, slow 1.24, fast 1.79 mV (met) | every corner |
-| sampler_hd3 (project) | at most -45 dBc | tt -42.5, slow -34.2, fast -65.9 dBc | every corner |
-| sampler_modes (project) | at most 1.25 mV | tt 1.81, slow 0.43, fast 0.76 mV | every corner |
-| ladder_settle | at most 1.25 mV | tt 2.61, slow 3.65, fast 1.84 mV | every corner |
+| sampler_track | at most 100 ps | tt 114.1, slow 147.8, fast 96.3 ps | every corner |
+| sampler_settle | at most 1.25 mV | tt 0.16, slow 0.97, fast 0.17 mV (met) | every corner |
+| sampler_injection | at most 3.1 mV | tt 1.60, slow 2.55, fast 0.96 mV (met) | every corner |
+| sampler_cal | at most 3.1 mV | tt 0.61, slow 2.73, fast 0.25 mV (met) | every corner |
+| sampler_hd3 (project) | at most -45 dBc | tt -46.7, slow -46.4, fast -68.3 dBc (met) | every corner |
+| sampler_modes (project) | at most 1.25 mV | tt 1.89, slow 3.15, fast 2.10 mV | every corner |
+| ladder_settle | at most 1.25 mV | tt 2.53, slow 3.93, fast 1.51 mV | every corner |
 | ladder_current | at least 0.3 mA | 0.39 mA lowest (met) | every corner |
 | dnl, inl, sndr, model_agreement | see the limits file | not built (model) | |
 | cal_cosim, flow rows | see the limits file | not built (co-simulation and flow) | |
@@ -69,65 +66,64 @@ fault_logic gave 148 failures in the logic bench.
 ## A moving input
 
 The sine part of the staircase puts a coherent 128-sample sine at 123 MHz (bin 63) and -0.45 dBFS
-through the converter on the codes that the staircase found. `make sine` ran it at the three corners
-on commit 7ba81bc's benches and circuits (the slow and fast runs outside CI, the tt figures from RUN):
+through the converter on the codes that the staircase found. The tt figures are RUN's; the slow and
+fast figures come from `make sine` on the same commit's circuits and benches, outside CI:
 
 | corner | SNDR | SFDR | HD3 of the codes | held difference's HD3, 20 ps after the sampling edge | at the decision instant |
 |---|---|---|---|---|---|
-| tt | 30.57 dB | 31.80 dB | -31.80 dBc | -42.55 dBc | -37.07 dBc |
-| slow | 27.67 dB | 29.14 dB | -29.14 dBc | -34.73 dBc | -29.86 dBc |
-| fast | 32.79 dB | 34.34 dB | -34.34 dBc | -69.66 dBc | -44.22 dBc |
+| tt | 37.12 dB | 46.04 dB | -46.29 dBc | -47.70 dBc | -41.41 dBc |
+| slow | 31.94 dB | 41.39 dB | -41.39 dBc | -47.33 dBc | -38.08 dBc |
+| fast | 37.09 dB | 48.65 dB | -49.05 dBc | -55.03 dBc | -49.61 dBc |
 
-None of them meets the specification's 33 dB. The spectrum at tt is doc/plots/sine_spectrum.png,
-drawn from RUN's tt table by doc/plots/sine_spectrum.py. The sampler bench puts the same sine through
-the sampler alone with stand-in amplifiers made of the vtamp's own input devices, and its held
-difference gives the same third harmonic (-42.5, -34.2 and -65.9 dBc), so the error is already in
-track mode. The transmission gates have almost no nmos overdrive above 1.1 V at the slow corner.
+The specification's 33 dB is judged at tt (sine_sndr, met). The slow corner misses it by 1.06 dB,
+with SNDR 9.5 dB under its SFDR, and the first cut of this change, with 0.95 um compensation devices,
+had given 33.44 dB there (make sine outside CI on 7ba3c4c's circuits); what the 1.05 um device costs at
+slow has not been split between the hold path and the static trim errors yet (offset_trimmed at slow
+is 1.88 and 2.05 LSB with the two seeds). The spectrum at tt is doc/plots/sine_spectrum.png, drawn
+from RUN's tt table by doc/plots/sine_spectrum.py. The second cut, on the same bench, gave 30.57, 27.67 and 32.79 dB (commit
+7ba81bc): its transmission gates had almost no overdrive near 1.0 V at the slow corner, and the
+amplifiers' common source, floating in track, ended at the peak of the input's path instead of the
+held level, so a moving input drew a different charge from the hold nodes when the amplifiers fired
+(design notes, "The hold-mode error came from the amplifiers' common source" and "Track mode at the
+slow corner: low-threshold p devices"). A minimum pfet now lifts the common source to vpwr in track,
+the compensation devices are 1.05 um, and the isolation and sampling gates' p devices are
+low-threshold. A first cut of that change, with 0.95 um compensation devices, missed trim_range at the
+fast corner with seed 1 (-0.55 LSB, .ci/run of 7ba3c4c): its hold common mode sat 23 mV low there and
+tilted the untrimmed offsets with T_k (design notes, "The compensation width at the fast corner").
 
-A sampler with bootstrapped isolation and sampling switches and a bootstrapped dummy took the
-sampler bench's third harmonic to -57.8, -50.9 and -61.5 dBc and its track time constant to 53 to 59
-ps. It was not kept: its bootstrap capacitors take about 650 fC a side from the node behind the
-sampling switch every cycle, which in calibration flows through the tap mux and the ladder and left
-that node 80 mV below the taps at the slow corner, and the staircase then gave 25 bad codes there.
-The design notes ("A bootstrapped sampler that broke calibration at the slow corner") give the
-steps, and doc/attempts/bootstrapped_sampler.patch is its netlist.
+A bootstrapped sampler before that took the sampler bench's third harmonic to -57.8, -50.9 and -61.5
+dBc, but its bootstrap capacitors took about 650 fC a side every cycle from the node behind the
+sampling switch, which in calibration flows through the tap mux and the ladder, and the staircase
+gave 25 bad codes at the slow corner. The design notes ("A bootstrapped sampler that broke calibration
+at the slow corner") give the steps, and doc/attempts/bootstrapped_sampler.patch is its netlist.
 
-A second attempt found where the hold-mode error comes from: the amplifiers' common source floats in
-track and ends at the peak of the input's path, not at the held level, so a moving input draws a
-different charge from the hold nodes when the amplifiers fire (design notes, "The hold-mode error came
-from the amplifiers' common source"). A pfet that lifts it to vpwr in track, and low-threshold p
-devices in the sampler's gates for the slow corner, gave no bad code at any corner or mismatch sample
-and these sine figures (tt from the .ci/run of commit 7ba3c4c, fresh clone, empty HOME; slow and fast
-from the staircase's sine part run outside CI on the same circuits, as `make sine` runs it):
-
-| corner | SNDR | SFDR | HD3 of the codes |
-|---|---|---|---|
-| tt | 36.85 dB | 46.36 dB | -46.36 dBc |
-| slow | 33.44 dB | 43.26 dB | -47.31 dBc |
-| fast | 37.77 dB | 47.69 dB | -51.62 dBc |
-
-The same run missed trim_range, a row met before: -0.55 LSB at the fast corner with seed 1, where
-amplifier 30 came out at +8.6 LSB untrimmed. It also took decision_time at the slow corner from 1.813
-to 1.888 ns and the 400 MS/s staircase at tt from 0 to 43 bad codes. The converter therefore keeps the
-second cut's sampler and amplifier, and the change is doc/attempts/hold_path.patch.
+The change costs decision time and the 400 MS/s stretch row: the common source now starts from vpwr,
+the amplifiers' nodes cross vdd/2 about 19 ps later at tt and 28 ps later at slow in the sampler
+bench's stand-ins, decision_time went from 1.813 to 1.857 ns, and convert_400 from 0 to 18 bad codes
+(design review C16). sampler_modes and sampler_track still miss (signoff/pending).
 
 ## CI time
 
-RUN took 66.9 minutes on eight cores. Two `make sine` runs held four of the six session slots during
-its first 17 minutes. A `.ci/run` of commit fad552b, alone on the same machine, gave the same figures
-for every row in 57.1 minutes. The converter benches' own counts:
+RUN took 105.5 minutes on eight cores, over the 90-minute budget (ci_budget stands in the pending
+list). During about 40 minutes of it two single-thread sampler decks of this work ran beside it, and a
+converter cycle cost 20 to 26 CPU seconds, where the `.ci/run` of 7ba81bc (66.9 minutes) and of fad552b
+(57.1 minutes, alone on the machine) had 11 to 13. The converter benches' own counts in RUN:
 
-| bench | runs | converter cycles a run | CPU seconds a cycle | own-step decks, CPU s a run | wall from slots to end, a run |
-|---|---|---|---|---|---|
-| staircase at tt, with the sine | 1 | 389 | 11.1 | 102 | 36.2 min |
-| staircase, other runs | 4 | 189 | 12.0 to 12.5 | 101 to 104 | 19.1 to 20.2 min |
-| linearity | 6 | 42 | 12.2 to 13.1 | 95 to 104 | 4.4 to 4.8 min |
-| timing | 1 | 66 | 11.8 | none | 17.7 min |
+| bench | runs | converter cycles a run | CPU seconds a cycle | own-step decks, CPU s a run |
+|---|---|---|---|---|
+| staircase at tt, with the sine | 1 | 389 | 20.2 | 313 |
+| staircase, other runs | 4 | 189 | 21.3 to 22.9 | 308 to 340 |
+| linearity | 6 | 42 | 22.9 to 25.8 | 305 to 362 |
+| timing | 1 | 66 | 22.3 | none |
 
-That is 18,700 CPU seconds in the converter benches and their own-step decks, against about 33,500
-by the same counts in the previous cut's CI run, which took 78.9 minutes with eight sessions at once and 22 to 25
-CPU seconds a cycle. A session held up to 2.68 GB. The converter benches carry 115-minute bounds,
-because runs wait for slots. A machine with two cores cannot run this CI inside 120 minutes.
+That is 35,590 CPU seconds in the converter benches and their own-step decks, against 18,700 by the
+same counts in the run of 7ba81bc with the same number of cycles: the cost of a cycle doubled, not the
+work. The `.ci/run` of 7ba3c4c, with the same devices but 0.95 um compensation devices, took 57 minutes;
+the machine was slower that day, not the circuits: the linearity bench at the fast corner with both
+seeds, run outside CI on the same day, cost 21.5 and 22.2 CPU seconds a cycle with the previous
+circuits (commit bcf45be) and 21.1 and 26.1 with the new devices (0.95 um compensation) running beside
+them, and 21.0 and 21.2 with 1.05 um (`make cost` was not run). A session held up to 2.71 GB. The converter benches carry 115-minute bounds, because runs wait
+for slots. A machine with two cores cannot run this CI inside 120 minutes.
 
 The figures are produced by `signoff`, which is required to sign off this design: only a run whose last
 line is `SIGNOFF PASS` is signed off. The current verdict is `SIGNOFF OPEN`: every row, part and fault not
@@ -179,13 +175,13 @@ range_flag.
 
 | file | subcircuit | contents | MOSFETs |
 |---|---|---|---|
-| circuits/sampler.spice | sampler | isolation, sampling, dummy and calibration transmission gates per side (nmos in p-wells over deep n-well, bodies tied to the driven node), one-hot tap mux, clock drivers | 226 |
+| circuits/sampler.spice | sampler | isolation, sampling, dummy and calibration transmission gates per side (nmos in p-wells over deep n-well, bodies tied to the driven node; low-threshold p in the isolation and sampling gates), one-hot tap mux, clock drivers | 226 |
 | circuits/ladder.spice | ladder | 64 res_high_po segments (w 5.73 um, l 0.5 um, 7 in parallel), about 0.43 mA at tt | 0 |
-| circuits/vtamp.spice | vtamp | four-input precharged amplifier with cascodes and hold-charge compensation, a two-inverter squarer on each output, and a trim bank with a large and a small MIM element of every bit on each node, switched at their bottom plates, so the total load never changes with the code | 61 |
-| circuits/vtamp_array.spice | vtamp_array | 32 amplifiers and a four-stage clock tree, one branch per segment | 1,972 |
+| circuits/vtamp.spice | vtamp | four-input precharged amplifier with cascodes, hold-charge compensation and a common source lifted to vpwr in track, a two-inverter squarer on each output, and a trim bank with a large and a small MIM element of every bit on each node, switched at their bottom plates, so the total load never changes with the code | 62 |
+| circuits/vtamp_array.spice | vtamp_array | 32 amplifiers and a four-stage clock tree, one branch per segment | 2,004 |
 | circuits/folding.spice | fold_gates, interp, folding | two gate levels per fold group with symmetric series stacks, 16 interpolating inverter pairs, coarse buffers and a matching dummy on the fourth amplifier of group 7 | 36, 8, 432 |
 | circuits/arbiter.spice | arbiter | NAND arbiter, clock-gated OAI21 hold latch, output buffer | 23 |
-| circuits/kanfold.spice | kanfold | the top level: blocks and pins only | 3,067 in all |
+| circuits/kanfold.spice | kanfold | the top level: blocks and pins only | 3,099 in all |
 | rtl/calibration.sv | calibration | the calibration logic (SystemVerilog, synthesises with Yosys to about 500 cells) | |
 
 ## Benches
