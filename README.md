@@ -9,8 +9,9 @@ clock-gated hold latches deliver 16 fine and 3 coarse bits. At power-up the cali
 sampler's input to each amplifier's taps in turn and trims the amplifier with a constant-load MIM bank on
 its output nodes. Every analog block is transistors and nothing is drawn yet. The calibration logic is
 SystemVerilog with its own bench; the real-number model, the logic's flow and its co-simulation are not
-built. Static inputs convert at every corner and mismatch sample, and a coherent sine near Nyquist
-gives 37.1 dB of SNDR at tt (see "A moving input").
+built. Static inputs convert at every corner and at both mismatch samples, and a coherent sine near
+Nyquist gives 37.1 dB of SNDR at tt and at the fast corner but 31.9 dB at the slow corner (see "A
+moving input").
 
 ```
  vinp,vinn -50R-> iso gate -> sampling gate -> holdp,holdn -> 32 vtamp -> 64 falling edges -> folding -> 16 fine pairs -> 16 arbiters -> fine[15:0]
