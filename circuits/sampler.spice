@@ -8,8 +8,9 @@
 * sampling phases
 * phib takes three stages and phi two. phi rises 4, 6 and 3 ps (tt, slow, fast) before phib
 * falls through vdd/2. Of first stages of 6, 8, 9 and 10 um, 8 um gave the smallest injection offset
-* at tt and fast and 9 um at slow (sampler bench); 6 um, with phi 10 ps late, left 7.5 to 12 mV.
-xa1n clka clk vgnd vgnd sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ sets the lead of phi over phib
+* at tt and fast and 9 um at slow (sampler bench, stand-ins with 0.95 um compensation devices); 6 um,
+* with phi 10 ps late, left 7.5 to 12 mV.
+xa1n clka clk vgnd vgnd sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ sets how far phi runs ahead of phib
 xa1p clka clk vpwr vpwr sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ twice the n width for equal edges
 xa2n phi clka vgnd vgnd sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ drives both main p gates (2 x 52 um x 0.35 um, about 0.35 pF) in about 30 ps
 xa2p phi clka vpwr vpwr sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22 $ twice the n width for equal edges
@@ -47,7 +48,7 @@ xm2p calh calb vpwr vpwr sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.4
 xisopn calp calb vinp vinp sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=18 ad=14.5 as=16.11 pd=105.22 ps=116.91 $ static, wide to keep the track time constant near 0.1 ns
 xisopp calp calh vinp vinp sky130_fd_pr__pfet_01v8_lvt w=100 l=0.35 nf=18 ad=14.5 as=16.11 pd=105.22 ps=116.91 $ static, same width as n; low threshold for the upper inputs at the slow corner
 xswpn holdp phib calp calp sky130_fd_pr__nfet_01v8 w=22 l=0.15 nf=4 ad=3.19 as=4.78 pd=23.16 ps=34.74 $ sets the track time constant against injection
-xswpp holdp phi calp calp sky130_fd_pr__pfet_01v8_lvt w=52 l=0.35 nf=8 ad=7.54 as=9.43 pd=54.32 ps=67.9 $ carries 1.1 to 1.3 V at the slow corner: track time constant 0.14 ns there, against 0.37 ns with the regular 26 um p
+xswpp holdp phi calp calp sky130_fd_pr__pfet_01v8_lvt w=52 l=0.35 nf=8 ad=7.54 as=9.43 pd=54.32 ps=67.9 $ carries 1.1 to 1.3 V at the slow corner: track time constant 0.15 ns there (.ci/run of b1d1582), against 0.37 ns with the regular 26 um p
 xdumpn holdp phid holdp calp sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=2 ad=1.59 as=3.19 pd=11.58 ps=23.16 $ half of the main n
 xdumpp holdp phibd holdp calp sky130_fd_pr__pfet_01v8_lvt w=26 l=0.35 nf=4 ad=3.77 as=5.66 pd=27.16 ps=40.74 $ half of the main p
 xcalpn calp calh muxp calp sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ static, sized for one-phase tap settling

@@ -12,9 +12,9 @@ xib2 db tb cs vgnd sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58
 * floating hold nodes (370 mV of droop across the array without this), and the overlap of cs falling
 * from vpwr about 1 fC more. A device of 0.7 of the input's width with source and drain on the clock
 * gives that charge back as its own channel vanishes. With 1.05 um the hold nodes' common mode 0.65 ns
-* into evaluation is +7 to +9, +12 to +13 and +0.5 to +4 mV off at tt, slow and fast (sampler bench
-* stand-ins, held at mid-scale and at +-full scale), within 3 mV of what the amplifier without the cs
-* precharge left with 0.75 um. 0.95 um left -14, -6 and -23 mV, and the four-input stage turned the
+* into evaluation is +7 to +10, +12 to +13 and +0.5 to +4.5 mV off at tt, slow and fast (sampler bench
+* stand-ins in decks run outside signoff, held at mid-scale and at +-full scale), within 3 mV of what
+* the amplifier without the cs precharge left with 0.75 um. 0.95 um left -14, -6 and -23 mV, and the four-input stage turned the
 * -23 mV at fast into untrimmed offsets that tilted with T_k, past the trim range at amplifier 30.
 xdp clk hp clk vgnd sky130_fd_pr__nfet_01v8 w=1.05 l=0.5 ad=0.305 as=0.305 pd=2.68 ps=2.68
 xdn clk hn clk vgnd sky130_fd_pr__nfet_01v8 w=1.05 l=0.5 ad=0.305 as=0.305 pd=2.68 ps=2.68

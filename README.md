@@ -119,11 +119,12 @@ converter cycle cost 20 to 26 CPU seconds, where the `.ci/run` of 7ba81bc (66.9 
 
 That is 35,590 CPU seconds in the converter benches and their own-step decks, against 18,700 by the
 same counts in the run of 7ba81bc with the same number of cycles: the cost of a cycle doubled, not the
-work. The `.ci/run` of 7ba3c4c, with the same devices but 0.95 um compensation devices, took 57 minutes;
-the machine was slower that day, not the circuits: the linearity bench at the fast corner with both
-seeds, run outside CI on the same day, cost 21.5 and 22.2 CPU seconds a cycle with the previous
-circuits (commit bcf45be) and 21.1 and 26.1 with the new devices (0.95 um compensation) running beside
-them, and 21.0 and 21.2 with 1.05 um (`make cost` was not run). A session held up to 2.71 GB. The converter benches carry 115-minute bounds, because runs wait
+work. The `.ci/run` of 7ba3c4c, with the same devices but 0.95 um compensation devices, took 57
+minutes. The linearity bench at the fast corner with both seeds, run outside CI on the day of RUN,
+cost 21.5 and 22.2 CPU seconds a cycle with the previous circuits (commit bcf45be) and 21.1 and 26.1
+with the new devices (0.95 um compensation) running beside them, and 21.0 and 21.2 with 1.05 um: the
+machine was slower that day, and the circuits cost about what the previous ones did (`make cost` was
+not run). A session held up to 2.71 GB. The converter benches carry 115-minute bounds, because runs wait
 for slots. A machine with two cores cannot run this CI inside 120 minutes.
 
 The figures are produced by `signoff`, which is required to sign off this design: only a run whose last
