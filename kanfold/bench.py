@@ -10,7 +10,7 @@ SAVES = (
     + [f"v(coarse{j})" for j in range(cv.COARSE)]
     + [f"v(xdut.fa{i})" for i in range(cv.FINE)]
     + [f"v(xdut.fb{i})" for i in range(cv.FINE)]
-    + ["i(vdd)", "i(vrefp)", "i(vrefn)", "v(vpwr)", "v(vrefp)", "v(vrefn)"]
+    + ["i(vdd)", "i(vrefp)", "i(vrefn)", "i(vclk)", "v(vpwr)", "v(vrefp)", "v(vrefn)", "v(clks)"]
 )
 
 
@@ -279,13 +279,18 @@ def bad_codes(codes, expected):
     return bad
 
 
-def power_mw(ramp, vdd):
+# the converter's power by pin: the supply, the ladder's two references, and the clock pin, counted at
+# the clock source (behind its 50 ohm), where a driver's supply would pay for it
+POWER_PINS = (("supply", (("vdd", "vpwr"),)), ("ladder", (("vrefp", "vrefp"), ("vrefn", "vrefn"))),
+              ("clock_pin", (("vclk", "clks"),)))
+
+
+def power_parts_mw(ramp):
     data, timing, start, xs = ramp
     t0, t1 = timing.starts[start], timing.fall(start + len(xs) - 1)
-    total = 0.0
-    for source, node in (("vdd", "vpwr"), ("vrefp", "vrefp"), ("vrefn", "vrefn")):
-        total += measure.average_power_mw(data["time"], data[f"v({node})"], data[f"i({source})"], t0, t1)
-    return total
+    return {part: sum(measure.average_power_mw(data["time"], data[f"v({node})"], data[f"i({source})"], t0, t1)
+                      for source, node in pins)
+            for part, pins in POWER_PINS}
 
 
 def ramp_margin(ramp, expected, vdd):

@@ -1,10 +1,11 @@
 import math
 import os
 import sys
+import threading
 
 import numpy as np
 
-from kanfold import bench, calibration, converter as cv, spectrum
+from kanfold import bench, calibration, converter as cv, logic_power, spectrum
 
 WORKERS = 2
 COARSE_STRIDE = 4
@@ -242,6 +243,29 @@ def sine_part(env, plans, result):
     return figures
 
 
+def power_lines(converter_power, logic_figures):
+    """The converter's power by pin, the logic's figures, and their total, which the power row judges."""
+    lines = [f"power_{part}_mw = {value:.4f}" for part, value in converter_power.items()]
+    lines += [f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}"
+              for name, value in logic_figures.items()]
+    lines.append(f"power_mw = {sum(converter_power.values()) + logic_figures['power_logic_mw']:.4f}")
+    return lines
+
+
+class LogicPower(threading.Thread):
+    def __init__(self, env):
+        super().__init__(name="logic_power")
+        self.env = env
+        self.figures = {}
+        self.error = None
+
+    def run(self):
+        try:
+            self.figures = logic_power.measure_logic(self.env["dir"] / "logic_power", self.env["vdd"], self.env["header"])
+        except Exception as error:
+            self.error = error
+
+
 def join(result, names, vdd):
     codes, words = [], []
     for name in names:
@@ -257,6 +281,9 @@ def main():
     with_400 = env["corner"] == "tt" and not env["seed"]
     with_sine = with_400 or os.environ.get("KANFOLD_SINE") == "1"
     plans = stages(with_400, with_sine)
+    # the calibration logic's power after done, a small deck beside the converter's sessions
+    logic = LogicPower(env)
+    logic.start()
     slots = bench.reserve(plans)
     steps, step_cpu, step_cycles = bench.own_steps(env)
     rule = Rule(steps)
@@ -267,8 +294,13 @@ def main():
     codes, words = join(result, names, vdd)
     report(env["dir"] / "staircase_250.txt", xs, expected, codes, words)
     print(f"bad_codes = {bench.bad_codes(codes, expected)}")
-    power = sum(bench.power_mw(result.ramps[name], vdd) for name in names) / len(names)
-    print(f"power_mw = {power:.4f}")
+    parts = [bench.power_parts_mw(result.ramps[name]) for name in names]
+    converter_power = {part: sum(each[part] for each in parts) / len(parts) for part in parts[0]}
+    logic.join()
+    if logic.error:
+        raise logic.error
+    for line in power_lines(converter_power, logic.figures):
+        print(line)
     if with_400:
         fast, fast_words = join(result, [f"fast{index}" for index in range(WORKERS)], vdd)
         report(env["dir"] / "staircase_400.txt", xs, expected, fast, fast_words)

@@ -237,3 +237,23 @@ def test_reserve_weighs_a_run_by_its_longest_worker(tmp_path, monkeypatch):
     assert slots.count == 2 and slots.weight == max(lengths) > min(lengths)
     assert bench.reserve(linearity.stages()).weight < bench.reserve(staircase.stages(False)).weight < slots.weight
     assert len(list(tmp_path.glob("ticket.*"))) == 3
+
+
+def test_power_parts_by_pin_over_the_ramp():
+    timing = cv.Timing([cv.Cycle(x=0.0) for _ in range(4)])
+    t = np.linspace(0.0, timing.stop(), 201)
+    ones = np.ones_like(t)
+    data = {"time": t, "v(vpwr)": 1.8 * ones, "i(vdd)": -2e-3 * ones, "v(vrefp)": 1.3 * ones, "i(vrefp)": -1e-4 * ones,
+            "v(vrefn)": 0.9 * ones, "i(vrefn)": 1e-4 * ones, "v(clks)": 0.9 * ones, "i(vclk)": -1e-4 * ones}
+    parts = bench.power_parts_mw((data, timing, 1, [0.0, 0.0]))
+    # the reference below the ladder takes its current back, so it counts against the top one
+    assert parts == pytest.approx({"supply": 3.6, "ladder": 0.13 - 0.09, "clock_pin": 0.09}, rel=1e-9)
+
+
+def test_power_lines_add_the_logic_to_the_converter():
+    lines = staircase.power_lines({"supply": 7.0, "ladder": 0.4, "clock_pin": 0.2},
+                                  {"logic_registers": 286, "power_logic_mw": 0.05})
+    assert lines == ["power_supply_mw = 7.0000", "power_ladder_mw = 0.4000", "power_clock_pin_mw = 0.2000",
+                     "logic_registers = 286", "power_logic_mw = 0.0500", "power_mw = 7.6500"]
+    with pytest.raises(KeyError):
+        staircase.power_lines({"supply": 7.0}, {"logic_registers": 286})

@@ -20,3 +20,5 @@ The .data files were written by hand in the layout of ngspice-45 `wrdata` output
 | meminfo_128g.txt | MemTotal of 128 GiB |
 | meminfo_8g.txt | MemTotal of 8 GiB |
 | meminfo_no_total.txt | no MemTotal line |
+| logic_netlist.json | a netlist in the layout of Yosys's `write_json`: clk into an integrated clock gate, a clock inverter and a falling-edge register; two registers behind the gate, one set register behind the inverter, a nand2 driving the gate's enable |
+| small.lib | a Liberty in the layout of sky130_fd_sc_hd's with made-up figures: nand2_1 and dfrtp_1 with leakage and pin capacitances (dfrtp_1's CLK with a nested rise_capacitance before its own capacitance), and xor2_1 whose leakage is not a number |
