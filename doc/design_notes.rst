@@ -577,3 +577,35 @@ but it misses the 33 dB that the plan expects there. Which part of the 1.5 dB th
 and which part comes from the static trim errors at slow (amplifiers 0 to 2 end 0.8 to 2.0 LSB below
 their transitions with both mismatch seeds) was not split; a sine with the codes of an ideal trim is
 the run that would split it.
+
+The calibration logic kept every register clocked after done
+------------------------------------------------------------
+
+The power row counted only the converter's supply and references. The calibration logic runs on the
+same 250 MHz clock, and synthesised with Yosys onto sky130_fd_sc_hd it has 286 registers (227
+dfrtn_1, 33 dfstp_1, 26 dfrtp_1) and 32 clock inverters, none of them gated: after done every
+register still took every clock edge and reloaded its own value. The bench now synthesises the logic
+and simulates its clock path and one register of each kind on each clock net on the kit's cells
+(kanfold.logic_power). On signoff's tt header, outside signoff, with the logic of commit b6ed503, it
+gave 1.455 mW with the registers holding 0 and 1.451 mW holding 1; a deck with all 286 registers on
+the same header gave 1.481 and 1.478 mW. With the converter's 7.46 mW (.ci/run of b1d1582, supply
+and references) that is about 9 mW against 8 mW.
+
+The cause was a clock with no gate. Two integrated clock gates (rtl/clock_gate.sv,
+sky130_fd_sc_hd__dlclkp_1 once synthesised) now stop the rising-edge registers once the search has
+finished and the falling-edge registers, which run on the gated inverse of clk, after the edge that
+raises done; a reset opens both again. The same deck then gave 10.13 and 10.12 µW (tt header,
+outside signoff) and 10.13 and 10.12, 9.93 and 9.92, and 9.94 and 10.14 µW in the three tt runs of a
+`signoff sim` of the staircase (nominal, seed 1, seed 2), stopped once their logic decks had run. The
+logic bench now counts the registers' clock edges over 3,000 cycles after each done (none) and runs
+a reset after done to the same codes.
+
+A first cut of the deck gave each register on clk a 50 ohm clock source of its own. It read 1.35 mW,
+9% under the deck with all registers, because each register then saw a sharp edge where the shared
+clk net, with 286 pins behind 50 ohm, gives a slow one, and the registers' clock inverters drew
+less crossover current. Each such source now has 50 ohm times the pins on clk, and the two decks
+agree within 1.8%.
+
+The falling-edge gate and its inverter add their delay to the registers' own between clk's falling edge
+and the calibration pins; the converter benches still drive those pins 0.3 ns after the edge, and the
+flow, not built yet, is where that delay will be timed.

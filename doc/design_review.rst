@@ -8,7 +8,8 @@ C5 in the second cut, and the work on the decision path and the sampler found C6
 benches and blocks. The bank that fixes C5 was reviewed again from the specification and its own
 plan (C10 to C14). The second cut was reviewed with a moving input and a second reading of the
 revised plan (R19 to R29). The probes of the hold path that followed found C15 and C16, and the
-linearity bench at the fast corner found C17 in the first fix of C15. Each row gives the failing
+linearity bench at the fast corner found C17 in the first fix of C15. A count of the calibration
+logic's power found C18, and a reading of the README as a back-end designer found C19. Each row gives the failing
 case, its severity, what the design does about it and the test or run that covers it. "CI" marks a check that runs in every CI run; the
 others are make targets whose results are recorded in the README.
 
@@ -307,6 +308,18 @@ others are make targets whose results are recorded in the README.
        trim_range then has 1.33 and 3.20 LSB at the fast corner and at least 1.52 LSB everywhere
        (.ci/run of b1d1582; design notes, "The compensation width at the fast corner").
      - linearity (trim_range at every corner and sample, CI)
+   * - C18
+     - The power row left out the calibration logic, whose 286 registers took every clock edge
+       after done: 1.46 mW, about 9 mW in all.
+     - serious
+     - Fixed: two integrated clock gates stop every register after done.
+     - staircase (power, CI); logic (logic_bench, CI); fault_clock_gate
+   * - C19
+     - The README gave neither the output coding nor when a stepped input may change; a plausible
+       decoder reads code 31 as 63.
+     - major
+     - Fixed in the README: "Output coding" and the stepped-input paragraph.
+     - tests/test_table.py; sampler_block (hold_feedthrough_pct, printed, CI)
    * - R19
      - Near Nyquist the converter distorts: a 123 MHz sine gives 30.7 dB of SNDR at tt and 27.6 dB
        at the slow corner, with the held difference at -42 and -36 dBc 20 ps after the edge, worse

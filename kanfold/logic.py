@@ -7,6 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = (
+    "rtl/clock_gate.sv",
     "rtl/calibration.sv",
     "benches/logic/converter_behaviour.sv",
     "benches/logic/calibration_tb.sv",
@@ -20,6 +21,8 @@ FIGURES = (
     "stuck_range_flag",
     "code_error_max",
     "noisy_decisions",
+    "edges_after_done",
+    "restarts_after_done",
 )
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*)\s*=\s*(.*)$")
 INTEGER = re.compile(r"^-?[0-9]+$")

@@ -10,7 +10,8 @@ its own as well; the energy of both counts once for every register it stands for
 net is driven by a cell, the clock pins of the registers it stands for hang on that net as the
 Liberty's pin capacitance, so that the driver sees its load. The gates' enables stand high for the
 first cycles, so that every register loads its value as in the search, and low after them, as after
-done. The power is averaged over whole clock periods after that, with every register holding 0 and
+done: the logic bench checks that the synthesisable logic's gates close after done (edges_after_done),
+and this deck checks that the gates' outputs then stay low. The power is averaged over whole clock periods after that, with every register holding 0 and
 again holding 1; the larger of the two is taken. The other cells are combinational, with constant
 inputs after done: their leakage is the Liberty's cell_leakage_power.
 """
@@ -26,7 +27,7 @@ from pathlib import Path
 from kanfold import foldgroup, measure
 
 ROOT = Path(__file__).resolve().parents[1]
-RTL = ("rtl/calibration.sv",)
+RTL = ("rtl/clock_gate.sv", "rtl/calibration.sv")
 TOP = "calibration"
 CLOCK_PORT = "clk"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
@@ -83,6 +84,8 @@ def synthesise(folder, sources=RTL, liberty=LIBERTY):
         f"synth -top {TOP} -flatten",
         f"dfflibmap -liberty {liberty}",
         f"abc -liberty {liberty}",
+        # flattening leaves a record of each former instance's scope, which is no cell
+        "delete t:$scopeinfo",
         "opt_clean",
         f"stat -liberty {liberty}",
         f"write_json {netlist.name}",
@@ -333,13 +336,27 @@ def clock_pins(path):
     return pins + sum(1 for _, _, nets in path.registers if any(nets.get(pin) == "clk" for pin in CLOCK_PINS))
 
 
-def saves(register_groups):
+def saves(path, register_groups):
     names = ["v(vpwr)", "i(vdd)", "v(clks)", "i(vclk)"]
     for index, group in enumerate(register_groups):
         names.append(f"i(vdd_r{index})")
         if group.clock_net == "clk":
             names += [f"v(clk_r{index}s)", f"i(vclk_r{index})"]
-    return names
+    return names + [f"v({net})" for net in gated_nets(path)]
+
+
+def gated_nets(path):
+    return sorted({nets["GCLK"] for _, _, nets in path.gates})
+
+
+def check_gates_closed(data, path, vdd):
+    """After done the gates' outputs must not move: a crossing of half the supply in the window is an error."""
+    start, stop = window()
+    inside = (data["time"] >= start) & (data["time"] <= stop)
+    for net in gated_nets(path):
+        edges = measure.crossings(data["time"][inside], data[f"v({net})"][inside], vdd / 2, "rise")
+        if len(edges):
+            raise LogicPowerError(f"gated clock {net} rises {len(edges)} times after the enables fell")
 
 
 def deck(path, register_groups, order, pin_ff, vdd, hold, header, cell_spice=CELL_SPICE):
@@ -378,7 +395,7 @@ def deck(path, register_groups, order, pin_ff, vdd, hold, header, cell_spice=CEL
         ".control",
         "set wr_singlescale",
         f"tran 5p {stop + PERIOD / 4:.6g} 0 {MAX_STEP}",
-        f"wrdata logic_power.data {' '.join(saves(register_groups))}",
+        f"wrdata logic_power.data {' '.join(saves(path, register_groups))}",
         ".endc",
         ".end",
     ]
@@ -420,7 +437,9 @@ def measure_logic(folder, vdd, header, sources=RTL):
     powers, cpu = {}, 0.0
     for hold in (0, 1):
         text = deck(path, register_groups, order, pin_ff, vdd, hold, header)
-        data, seconds = foldgroup.run_deck(text, folder, f"logic_hold{hold}", "logic_power.data", saves(register_groups))
+        data, seconds = foldgroup.run_deck(text, folder, f"logic_hold{hold}", "logic_power.data",
+                                           saves(path, register_groups))
+        check_gates_closed(data, path, vdd)
         powers[hold] = power_uw(data, register_groups)
         cpu += seconds
     leakage_uw = cell_leakage_nw(liberty, path.others) / 1000.0

@@ -55,8 +55,19 @@ module calibration (
     for (int i = 0; i < TRIM_BITS; i++)
       pin_code[i] = code[TRIM_BITS - 1 - i];
 
+  // Once the search has finished and done is out, no register sees a clock edge until reset: the
+  // rising-edge registers stop with finished, the falling-edge ones after the edge that raises done.
+  // The falling-edge registers take the rising edge of the gated inverse of clk, which rises as clk falls.
+  logic rise_clock;
+  logic clk_inverse;
+  logic fall_clock;
+
+  assign clk_inverse = ~clk;
+  clock_gate rise_gate (.clk(clk), .enable(!finished), .gclk(rise_clock));
+  clock_gate fall_gate (.clk(clk_inverse), .enable(!done), .gclk(fall_clock));
+
   // search, rising edge
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge rise_clock or negedge rst_n)
     if (!rst_n) begin
       count <= '0;
       finished <= 1'b0;
@@ -83,8 +94,8 @@ module calibration (
       end
     end
 
-  // pins, falling edge, so they settle while the converter tracks
-  always_ff @(negedge clk or negedge rst_n)
+  // pins, falling edge of clk, so they settle while the converter tracks
+  always_ff @(posedge fall_clock or negedge rst_n)
     if (!rst_n) begin
       cal <= 1'b0;
       tap_sel <= '0;

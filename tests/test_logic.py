@@ -14,6 +14,8 @@ stuck_cycles_to_done = 2051
 stuck_range_flag = 1
 code_error_max = 1
 noisy_decisions = 248
+edges_after_done = 7
+restarts_after_done = 1
 benches/logic/calibration_tb.sv:255: $finish called at 62074500 (1ps)
 """
 
@@ -37,6 +39,8 @@ def test_read_figures_known_output():
         "stuck_range_flag": 1,
         "code_error_max": 1,
         "noisy_decisions": 248,
+        "edges_after_done": 7,
+        "restarts_after_done": 1,
     }
 
 

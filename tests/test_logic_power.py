@@ -83,8 +83,8 @@ def test_deck_stands_one_register_for_its_group():
     assert "cload_r1 n6 0 1.8f" in lines
     assert not any(line.startswith("cload_r2") for line in lines)
     assert "vdd_r2 vpwr_r2 0 1.8" in lines
-    assert lp.saves(groups) == ["v(vpwr)", "i(vdd)", "v(clks)", "i(vclk)", "i(vdd_r0)", "v(clk_r0s)",
-                                "i(vclk_r0)", "i(vdd_r1)", "i(vdd_r2)"]
+    assert lp.saves(path, groups) == ["v(vpwr)", "i(vdd)", "v(clks)", "i(vclk)", "i(vdd_r0)", "v(clk_r0s)",
+                                      "i(vclk_r0)", "i(vdd_r1)", "i(vdd_r2)", "v(n6)"]
     assert "vhold hold 0 0" in lp.deck(path, groups, ORDER, pin_ff, 1.8, 0, "h", cell_spice="c").splitlines()
 
 
@@ -149,3 +149,14 @@ def test_pin_capacitance_is_the_pins_own():
 def test_synthesise_refuses_a_missing_source(tmp_path):
     with pytest.raises(lp.LogicPowerError, match="missing source"):
         lp.synthesise(tmp_path, sources=("rtl/none.sv",))
+
+
+def test_gates_closed_refuses_a_gated_clock_that_still_rises():
+    path = lp.clock_path(NETLIST)
+    start, stop = lp.window()
+    t = np.linspace(0.0, stop + 1e-9, 2001)
+    data = {"time": t, "v(n6)": np.where(t < start - 1e-9, 1.8 * (np.sin(t / 1e-9) > 0), 0.0)}
+    lp.check_gates_closed(data, path, 1.8)
+    data["v(n6)"] = 1.8 * (np.sin(t / 1e-9) > 0)
+    with pytest.raises(lp.LogicPowerError, match="n6 rises"):
+        lp.check_gates_closed(data, path, 1.8)

@@ -8,7 +8,7 @@ module calibration_tb;
   localparam int CYCLE_LIMIT = 4096;
   localparam int SCHEDULE_CYCLES = 2 * AMPLIFIERS * (4 + TRIM_BITS * 4);
   localparam int WATCHDOG_CYCLES = 8192;
-  localparam int HOLD_CYCLES = 64;
+  localparam int HOLD_CYCLES = 3000;
   localparam int EARLY_RESET_CYCLES = 700;
   localparam int OUTPUTS = 1 + 32 + 224 + 1 + 1;
   localparam int PRINTED_FAILURES = 20;
@@ -39,6 +39,9 @@ module calibration_tb;
   int stuck_flag;
   int code_error_worst;
   int noisy_total;
+  int edges_after_done;
+  int restarts;
+  int register_edges;
   bit watching;
   realtime last_fall;
   logic [OUTPUTS-1:0] seen_unknown;
@@ -64,6 +67,10 @@ module calibration_tb;
 
   always @(posedge clk)
     look();
+
+  // every register of the logic is clocked by one of these two gated clocks
+  always @(posedge dut.rise_clock or posedge dut.fall_clock)
+    register_edges++;
 
   always @(negedge clk) begin
     last_fall = $realtime;
@@ -118,6 +125,8 @@ module calibration_tb;
     int slot;
     bit moved;
     bit deviated;
+    logic held_flag;
+    int edges;
 
     for (int a = 0; a < AMPLIFIERS; a++)
       codes[a] = 64;
@@ -171,17 +180,23 @@ module calibration_tb;
       if (cycles > CYCLE_LIMIT)
         fail($sformatf("%s: done after %0d cycles, over %0d", name, cycles, CYCLE_LIMIT));
 
-      // held state after done
+      // held state after done, with no clock edge at any register
       held = trim;
+      held_flag = range_flag;
       moved = 1'b0;
+      edges = register_edges;
       repeat (HOLD_CYCLES) begin
         @(negedge clk);
         #(PERIOD_NS / 8);
-        if (done !== 1'b1 || cal !== 1'b0 || tap_sel !== '0 || trim !== held)
+        if (done !== 1'b1 || cal !== 1'b0 || tap_sel !== '0 || trim !== held || range_flag !== held_flag)
           moved = 1'b1;
       end
+      edges = register_edges - edges;
+      edges_after_done += edges;
       if (moved)
         fail($sformatf("%s: outputs moved after done", name));
+      if (edges != 0)
+        fail($sformatf("%s: %0d register clock edges in %0d cycles after done", name, edges, HOLD_CYCLES));
     end
   endtask
 
@@ -234,6 +249,31 @@ module calibration_tb;
     assert_reset();
   endtask
 
+  // a reset after done must start a whole new calibration, with the same codes on the same draw
+  task restart_case(input string name, input int seed);
+    int cycles;
+    bit finished;
+    logic [223:0] first_trim;
+
+    model.draw(seed, 8.0, 0.0, 0.0, 0.004, 0.0);
+    release_reset();
+    run_to_done({name, ", first run"}, cycles, finished);
+    first_trim = trim;
+    assert_reset();
+    release_reset();
+    @(negedge clk);
+    #(PERIOD_NS / 8);
+    if (cal !== 1'b1 || done !== 1'b0 || tap_sel !== 32'd1)
+      fail($sformatf("%s: after the reset that follows done, cal %b, done %b, tap_sel %h", name, cal, done, tap_sel));
+    run_to_done({name, ", after reset"}, cycles, finished);
+    if (finished && cycles == SCHEDULE_CYCLES && trim === first_trim)
+      restarts++;
+    else
+      fail($sformatf("%s: second run gave trim %h after %0d cycles, first gave %h", name, trim, cycles, first_trim));
+    $display("%s: %0d cycles to done after the reset that followed done", name, cycles);
+    assert_reset();
+  endtask
+
   task stuck_case(input string name, input int seed, input int bit_index, input bit value);
     int cycles;
     bit finished;
@@ -261,6 +301,9 @@ module calibration_tb;
     stuck_flag = 1;
     code_error_worst = 0;
     noisy_total = 0;
+    edges_after_done = 0;
+    restarts = 0;
+    register_edges = 0;
     seen_unknown = '0;
     watching = 1'b0;
     last_fall = -1.0;
@@ -278,6 +321,8 @@ module calibration_tb;
     clean_case("draw 4", 4, 8.0, 12.0, 0.0, 0.02, 1'b0);
     clean_case("draw 5", 5, 8.0, -16.0, 10.0, 0.02, 1'b0);
 
+    restart_case("draw 8", 8);
+
     stuck_case("fine[4] stuck at 1", 6, 4, 1'b1);
     stuck_case("fine[14] stuck at 0", 7, 14, 1'b0);
 
@@ -288,6 +333,8 @@ module calibration_tb;
     $display("stuck_range_flag = %0d", stuck_flag);
     $display("code_error_max = %0d", code_error_worst);
     $display("noisy_decisions = %0d", noisy_total);
+    $display("edges_after_done = %0d", edges_after_done);
+    $display("restarts_after_done = %0d", restarts);
     $finish;
   end
 

@@ -145,7 +145,7 @@ met or not built yet stands in `signoff/pending` with its figure and reason, and
 | `make corners`, `make linearity`, `make timing`, `make blocks` | single benches at their corners, while designing |
 
 `.ci/run` installs the Python packages the project uses (numpy, pytest), checks that ngspice, Icarus
-(iverilog and vvp), signoff and make are on the machine, prints `signoff/pending` and runs `make test`.
+(iverilog and vvp), Yosys, signoff and make are on the machine, prints `signoff/pending` and runs `make test`.
 
 ## Pins
 
@@ -160,6 +160,12 @@ met or not built yet stands in `signoff/pending` with its figure and reason, and
 | fine0 to fine15, coarse0 to coarse2 | output | held decisions, valid from the decision until the next one; read them on the next rising clock edge |
 | vpwr, vgnd | supply | 1.71 to 1.89 V |
 
+A stepped input must change after the decisions and settle before the next rising edge (the benches step
+it 0.1 ns before the falling edge). About 20% of a change during the high phase reaches the held
+difference: the sampler bench's hold_feedthrough_pct gave 20.7, 21.6 and 19.4% at tt, slow and fast
+(`signoff sim` of sampler_block on commit ccee37d, whose circuits are RUN's). A band-limited input, such as
+the sine near Nyquist, meets this as a linear two-tap filter, which the sine figures include.
+
 The calibration pins are expected to change just after a falling clock edge, so that the tap mux and the
 trim switches settle during the track phase and never kick the taps while the amplifiers decide. The input
 common mode is 1.1 V, not the plan's 0.9 V, because at 0.9 V the lowest input gate of the outer amplifiers
@@ -167,11 +173,34 @@ has no overdrive at the slow corner. The supply nets are named vpwr and vgnd bec
 named vdd on long subcircuit lines (see the design notes).
 
 The calibration logic (rtl/calibration.sv) drives cal, tap_sel and trim from falling-edge flip-flops and
-reads fine on the rising edge. After reset it searches every amplifier's code by seven decisions, each a
+reads fine on the rising edge. It runs on clk, the converter's own clock, through two integrated clock
+gates (rtl/clock_gate.sv, sky130_fd_sc_hd__dlclkp_1 once synthesised): the rising-edge registers stop
+once the search has finished and the falling-edge ones after the edge that raises done, so that after
+done no register takes a clock edge until reset. After reset it searches every amplifier's code by seven decisions, each a
 majority of three conversions read on the amplifier's fine bit with its segment's polarity, keeping a bit
 while the amplifier still reads above its tap. It runs the whole search twice, because the amplifiers
 couple through the hold nodes, and raises done after 2,048 cycles. A code that ends at 0 or 127 raises
 range_flag.
+
+### Output coding
+
+The bits leave the IP raw; the back end reads them with this table, which is what the benches' decoder
+(`kanfold.table.decode`) does. The fine state p is the code modulo 32, and the code is 32 h + p:
+
+| fine state p | fine bits set | h is |
+|---|---|---|
+| 0 to 7 | fine0 to fine(p-1) (none for p = 0) | coarse0 |
+| 8 to 16 | fine0 to fine(p-1) | coarse1 |
+| 17 to 23 | fine(p-16) to fine15 | coarse1 |
+| 24 to 31 | fine(p-16) to fine15 | coarse2 |
+
+coarse0, coarse1 and coarse2 are set for codes of at least 15, 31 and 47, so the coarse word is 000, 100,
+110 or 111. Where the fine word wraps beyond an end of the range, coarse 000 with p of 24 or more reads as
+code 0, and coarse 111 with p below 8 reads as code 63. For example, code 31 is fine15 alone with coarse
+110 and code 32 is no fine bit with coarse 110; a decoder that took the half from the number of coarse
+ones would read code 31 as 63. A fine word one bit away from exactly one state reads as that state, and
+one bit away from two states two apart (a bubble between them) reads as the state between them. Any
+other fine word, and any other coarse word, is an error.
 
 ## Blocks
 
@@ -184,18 +213,19 @@ range_flag.
 | circuits/folding.spice | fold_gates, interp, folding | two gate levels per fold group with symmetric series stacks, 16 interpolating inverter pairs, coarse buffers and a matching dummy on the fourth amplifier of group 7 | 36, 8, 432 |
 | circuits/arbiter.spice | arbiter | NAND arbiter, clock-gated OAI21 hold latch, output buffer | 23 |
 | circuits/kanfold.spice | kanfold | the top level: blocks and pins only | 3,099 in all |
-| rtl/calibration.sv | calibration | the calibration logic (SystemVerilog, synthesises with Yosys to about 500 cells) | |
+| rtl/calibration.sv | calibration | the calibration logic (SystemVerilog, synthesises with Yosys onto sky130_fd_sc_hd to 703 cells, 286 of them registers) | |
+| rtl/clock_gate.sv | clock_gate | a latch-based clock gate, the kit's sky130_fd_sc_hd__dlclkp_1 in synthesis | |
 
 ## Benches
 
 | bench | kind | what it does |
 |---|---|---|
-| staircase | command (`kanfold.staircase`) | whole converter: each amplifier's own step from the fold-group decks of all eight groups, a middle-code pass tied at every fourth amplifier, probe codes by the calibration rule, a probe pass tied at every amplifier, codes from the probe and the own step by the same rule, a refine pass that applies the rule again at every amplifier, a check pass whose residuals must lie in [0, 1 step), then the 64 code centres and two inputs beyond each end at 250 MS/s (and at 400 MS/s at tt), read on the next rising edge; at tt without mismatch (and at any corner with KANFOLD_SINE=1) each worker then runs one coherent half of a 128-sample sine at bin 63 (123 MHz) and -0.45 dBFS after two warm-up cycles, on the same codes, and prints SNDR, SFDR and HD3 of the codes and the held difference's HD3 20 ps after the sampling edge and at the decision instant of the amplifier nearest balance |
+| staircase | command (`kanfold.staircase`) | whole converter: each amplifier's own step from the fold-group decks of all eight groups, a middle-code pass tied at every fourth amplifier, probe codes by the calibration rule, a probe pass tied at every amplifier, codes from the probe and the own step by the same rule, a refine pass that applies the rule again at every amplifier, a check pass whose residuals must lie in [0, 1 step), then the 64 code centres and two inputs beyond each end at 250 MS/s (and at 400 MS/s at tt), read on the next rising edge, with the power over them from the supply, the references and the clock source; beside the converter's sessions, the calibration logic synthesised with Yosys, its clock path and one register of each kind on each clock net on the kit's cells after done (`kanfold.logic_power`), added to that power; at tt without mismatch (and at any corner with KANFOLD_SINE=1) each worker then runs one coherent half of a 128-sample sine at bin 63 (123 MHz) and -0.45 dBFS after two warm-up cycles, on the same codes, and prints SNDR, SFDR and HD3 of the codes and the held difference's HD3 20 ps after the sampling edge and at the decision instant of the amplifier nearest balance |
 | linearity | command (`kanfold.linearity`) | whole converter from the pins, on two workers: 17 inputs 4 LSB apart put one point 1 LSB and one 3 LSB from every amplifier's transition, read on its own fine arbiter; zero fits before trim, codes by the rule, zero fits after trim |
 | timing | command (`kanfold.timing`) | whole converter: the zero of T1, T2, T16, T31, T32, T33 and T63 is fitted over 12 LSB and again over 2 LSB, then inputs 0.5 LSB either side of it toggle the bit; the largest delay from clk to the fine pin |
 | fold_group | command (`kanfold.foldgroup`) | fold group 0: four amplifiers with squarers and trim banks, the group's gates, its direct interpolator with the loads of its neighbours, and its arbiter, from the ladder and a 50 ohm source; the 64 code centres, then each amplifier at its tap with codes 48 and 80, each held two cycles and read on the second, and the others at 64 |
 | trim_bank | command (`kanfold.trimbank`) | the amplifiers at T1 and T33 alone, from the ladder and a 50 ohm source, each at its own transition: all 128 codes held three cycles and read on the third, then 0.5 LSB either side of the transition at code 64 for the gain; the largest single-code step in LSB |
-| logic | command (`kanfold.logic`) | the calibration logic in Icarus around a behavioural converter with fixed-seed offsets, steps, coupling and decision noise; codes against the truncation rule, cycles to done, unknown outputs after reset, and a stuck fine bit that must end in done with range_flag |
+| logic | command (`kanfold.logic`) | the calibration logic in Icarus around a behavioural converter with fixed-seed offsets, steps, coupling and decision noise; codes against the truncation rule, cycles to done, unknown outputs after reset, a stuck fine bit that must end in done with range_flag, clock edges at the registers and held pins over 3,000 cycles after each done, and a reset after done that must run a whole new calibration to the same codes |
 | sampler_block | deck | the sampler with the ladder and 32 stand-in amplifiers built from the vtamp's own input devices behind a copy of the array's clock tree: track time constant, settling at 250 and 400 MS/s, injection, a coherent 123 MHz sine whose held difference gives the track-mode HD3, the pin feedthrough during hold, the same tap difference held from the pins and through the calibration path after the logic's four-cycle wait, tap settling and ladder current |
 | arbiter_block | deck | one arbiter against its own budget |
 | cost | command (`kanfold.cost`, make cost, outside CI) | short converter decks run 1, 2, 4, 6 and 8 at a time through the memory slots, CPU seconds a cycle with the setup taken out, and the machine's cycles a wall second |
@@ -224,6 +254,7 @@ the converter's own difference.
 |---|---|---|
 | fault_circuit | tests/faults/fold_pairing.patch: the first gate of each fold group takes the a edge of the second amplifier where it needs the b edge | fold_group_margin |
 | fault_logic | tests/faults/logic_wrong_sign.patch: the search reads the fine bit without its segment's polarity | logic_bench |
+| fault_clock_gate | tests/faults/logic_clock_open.patch: both clock gates held open, so every register takes each clock edge after done | logic_bench |
 
 ## Documents
 
