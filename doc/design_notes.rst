@@ -598,7 +598,8 @@ raises done; a reset opens both again. The same deck then gave 10.13 and 10.12 Â
 outside signoff) and 10.13 and 10.12, 9.93 and 9.92, and 9.94 and 10.14 ÂµW in the three tt runs of a
 `signoff sim` of the staircase (nominal, seed 1, seed 2), stopped once their logic decks had run. The
 logic bench now counts the registers' clock edges over 3,000 cycles after each done (none) and runs
-a reset after done to the same codes.
+a reset after done to the same codes. In the .ci/run of 21bcf32 the power row read 7.488 mW at tt,
+the logic's share 0.010 mW of it.
 
 A first cut of the deck gave each register on clk a 50 ohm clock source of its own. It read 1.35 mW,
 9% under the deck with all registers, because each register then saw a sharp edge where the shared

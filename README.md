@@ -23,17 +23,17 @@ moving input").
 ## Results
 
 Every figure below is from the schematic (junction areas and estimated wire loads, no layout) and from
-one run, named RUN below: `.ci/run` of commit b1d1582 on a fresh clone with an empty HOME, on an
-eight-core machine with 24 GB on 2026-12-22. It passed, and `signoff run` ended `SIGNOFF OPEN`. The
-commits after it add these results, design notes, the spectrum plot from its tt run and the pending
-list's figures, and change no circuit or bench.
+one run, named RUN below: `.ci/run` of commit 21bcf32 on a fresh clone with an empty HOME, on an
+eight-core machine with 24 GB on 2026-12-23. It passed, and `signoff run` ended `SIGNOFF OPEN`. The
+commits after it add these results, and change no circuit, logic or bench. Its analog circuits are those
+of the `.ci/run` of b1d1582, and every figure that both runs print is the same in both.
 
 | row | limit | figure | corner or sample |
 |---|---|---|---|
 | convert_typical | 0 bad codes | 0 of 68 (met) | tt |
 | convert_corners | 0 bad codes | 0 at tt, slow and fast (met) | every corner |
 | convert_mismatch | 0 bad codes | 0 with seed 1 and seed 2 (met) | tt |
-| power | at most 8 mW | 7.46 mW (met) | tt |
+| power | at most 8 mW | 7.49 mW (met; see "Power at 250 MS/s") | tt |
 | convert_400 (stretch) | 0 bad codes | 18 of 68 | tt |
 | sine_sndr (project) | at least 33 dB | 37.12 dB (met; SFDR 46.04 dB, HD3 -46.29 dBc) | tt |
 | sine_sndr_stretch (project, stretch) | at least 35 dB | 37.12 dB (met) | tt |
@@ -61,14 +61,36 @@ list's figures, and change no circuit or bench.
 | dnl, inl, sndr, model_agreement | see the limits file | not built (model) | |
 | cal_cosim, flow rows | see the limits file | not built (co-simulation and flow) | |
 
-Both planted faults were caught: fault_circuit took fold_group_margin to -222 ps at slow, and
-fault_logic gave 148 failures in the logic bench.
+All three planted faults were caught: fault_circuit took fold_group_margin to -222 ps at slow,
+fault_logic gave 152 failures in the logic bench and fault_clock_gate 9.
+
+## Power at 250 MS/s
+
+The staircase measures the converter's power by pin over its 250 MS/s ramp, and adds the calibration
+logic as it stays after done on the same clock. The figures are RUN's at tt:
+
+| part | power |
+|---|---|
+| supply (vpwr): sampler drivers, clock buffers, 32 amplifiers with squarers, folding and interpolating gates, 19 arbiters | 7.287 mW |
+| ladder (vrefp and vrefn) | 0.173 mW |
+| clock pin, at the clock source behind 50 ohm | 0.019 mW |
+| calibration logic after done: 2 clock gates and a clock inverter switching, 286 registers held (holding 0: 10.13 uW, holding 1: 10.12 uW), leakage of the 414 other cells from the Liberty (0.001 uW) | 0.010 mW |
+| total (limit 8 mW) | 7.488 mW |
+
+The logic's figure comes from the kit's transistor netlists of the synthesised cells at the bench's
+corner: the clock path as synthesised and one register of each kind on each clock net, standing for the
+others (`kanfold.logic_power`). Before the logic had clock gates its 286 registers took every clock
+edge after done and drew about 1.45 mW, which took the total to about 9 mW (design notes, "The
+calibration logic kept every register clocked after done"). The row is judged at tt; the same sum was
+7.49 and 7.50 mW with the two mismatch seeds, 6.91 mW at the slow corner and 8.18 mW at the fast
+corner (1.89 V, 85 C), where no row judges it.
 
 ## A moving input
 
 The sine part of the staircase puts a coherent 128-sample sine at 123 MHz (bin 63) and -0.45 dBFS
 through the converter on the codes that the staircase found. The tt figures are RUN's; the slow and
-fast figures come from `make sine` on the same commit's circuits and benches, outside CI:
+fast figures come from `make sine` on the circuits and benches of commit b1d1582, which are RUN's,
+outside CI:
 
 | corner | SNDR | SFDR | HD3 of the codes | held difference's HD3, 20 ps after the sampling edge | at the decision instant |
 |---|---|---|---|---|---|
@@ -81,7 +103,7 @@ with SNDR 9.5 dB under its SFDR, and the first cut of this change, with 0.95 um 
 had given 33.44 dB there (make sine outside CI on 7ba3c4c's circuits); what the 1.05 um device costs at
 slow has not been split between the hold path and the static trim errors yet (offset_trimmed at slow
 is 1.88 and 2.05 LSB with the two seeds). The spectrum at tt is doc/plots/sine_spectrum.png, drawn
-from RUN's tt table by doc/plots/sine_spectrum.py. The second cut, on the same bench, gave 30.57, 27.67 and 32.79 dB (commit
+by doc/plots/sine_spectrum.py from the tt table of the `.ci/run` of b1d1582, whose sine figures are RUN's. The second cut, on the same bench, gave 30.57, 27.67 and 32.79 dB (commit
 7ba81bc): its transmission gates had almost no overdrive near 1.0 V at the slow corner, and the
 amplifiers' common source, floating in track, ended at the peak of the input's path instead of the
 held level, so a moving input drew a different charge from the hold nodes when the amplifiers fired
@@ -105,26 +127,27 @@ bench's stand-ins, decision_time went from 1.813 to 1.857 ns, and convert_400 fr
 
 ## CI time
 
-RUN took 105.5 minutes on eight cores, over the 90-minute budget (ci_budget stands in the pending
-list). During about 40 minutes of it two single-thread sampler decks of this work ran beside it, and a
-converter cycle cost 20 to 26 CPU seconds, where the `.ci/run` of 7ba81bc (66.9 minutes) and of fad552b
-(57.1 minutes, alone on the machine) had 11 to 13. The converter benches' own counts in RUN:
+RUN took 104.6 minutes on eight cores, alone on the machine, over the 90-minute budget (ci_budget
+stands in the pending list). A converter cycle cost 19.7 to 27.0 CPU seconds, where the `.ci/run` of
+7ba81bc (66.9 minutes) and of fad552b (57.1 minutes) had 11 to 13. The converter benches' own counts in
+RUN, 1,463 converter cycles in all:
 
 | bench | runs | converter cycles a run | CPU seconds a cycle | own-step decks, CPU s a run |
 |---|---|---|---|---|
-| staircase at tt, with the sine | 1 | 389 | 20.2 | 313 |
-| staircase, other runs | 4 | 189 | 21.3 to 22.9 | 308 to 340 |
-| linearity | 6 | 42 | 22.9 to 25.8 | 305 to 362 |
-| timing | 1 | 66 | 22.3 | none |
+| staircase at tt, with the sine | 1 | 389 | 19.7 | 335 |
+| staircase, other runs | 4 | 189 | 20.6 to 21.9 | 266 to 277 |
+| linearity | 6 | 42 | 23.2 to 27.0 | 309 to 343 |
+| timing | 1 | 66 | 23.1 | none |
 
-That is 35,590 CPU seconds in the converter benches and their own-step decks, against 18,700 by the
+That is 34,840 CPU seconds in the converter benches and their own-step decks, against 18,700 by the
 same counts in the run of 7ba81bc with the same number of cycles: the cost of a cycle doubled, not the
-work. The `.ci/run` of 7ba3c4c, with the same devices but 0.95 um compensation devices, took 57
-minutes. The linearity bench at the fast corner with both seeds, run outside CI on the day of RUN,
+work. The calibration logic's power decks took 11 to 15 CPU seconds in each staircase run, beside the
+converter's sessions. The `.ci/run` of b1d1582, with the same circuits, took 105.5 minutes. The `.ci/run` of 7ba3c4c, with the same devices but 0.95 um compensation devices, took 57
+minutes. The linearity bench at the fast corner with both seeds, run outside CI on the day of the `.ci/run` of b1d1582,
 cost 21.5 and 22.2 CPU seconds a cycle with the previous circuits (commit bcf45be) and 21.1 and 26.1
 with the new devices (0.95 um compensation) running beside them, and 21.0 and 21.2 with 1.05 um: the
 machine was slower that day, and the circuits cost about what the previous ones did (`make cost` was
-not run). A session held up to 2.71 GB. The converter benches carry 115-minute bounds, because runs wait
+not run). A session held up to 2.71 GB in RUN. The converter benches carry 115-minute bounds, because runs wait
 for slots. A machine with two cores cannot run this CI inside 120 minutes.
 
 The figures are produced by `signoff`, which is required to sign off this design: only a run whose last
@@ -176,9 +199,9 @@ The calibration logic (rtl/calibration.sv) drives cal, tap_sel and trim from fal
 reads fine on the rising edge. It runs on clk, the converter's own clock, through two integrated clock
 gates (rtl/clock_gate.sv, sky130_fd_sc_hd__dlclkp_1 once synthesised): the rising-edge registers stop
 once the search has finished and the falling-edge ones after the edge that raises done, so that after
-done no register takes a clock edge until reset. After reset it searches every amplifier's code by seven decisions, each a
-majority of three conversions read on the amplifier's fine bit with its segment's polarity, keeping a bit
-while the amplifier still reads above its tap. It runs the whole search twice, because the amplifiers
+done no register takes a clock edge until reset. After reset it searches every amplifier's code by seven
+decisions, each a majority of three conversions read on the amplifier's fine bit with its segment's
+polarity, keeping a bit while the amplifier still reads above its tap. It runs the whole search twice, because the amplifiers
 couple through the hold nodes, and raises done after 2,048 cycles. A code that ends at 0 or 127 raises
 range_flag.
 
