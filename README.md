@@ -79,9 +79,8 @@ logic as it stays after done on the same clock. The figures are RUN's at tt:
 
 The logic's figure comes from the kit's transistor netlists of the synthesised cells at the bench's
 corner: the clock path as synthesised and one register of each kind on each clock net, standing for the
-others (`kanfold.logic_power`). Before the logic had clock gates its 286 registers took every clock
-edge after done and drew about 1.45 mW, which took the total to about 9 mW (design notes, "The
-calibration logic kept every register clocked after done"). The row is judged at tt; the same sum was
+others (`kanfold.logic_power`); the deck checks that the gated clocks stay low after done. The row is
+judged at tt; the same sum was
 7.49 and 7.50 mW with the two mismatch seeds, 6.91 mW at the slow corner and 8.18 mW at the fast
 corner (1.89 V, 85 C), where no row judges it.
 
