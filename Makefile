@@ -1,8 +1,12 @@
 CONFIG := signoff/kanfold.toml
 CORNERS := tt slow fast
 COST_FROM := build/signoff/kanfold.sim.staircase
+CROSSED := benches/crossed_corners.toml
+CROSSINGS := slow_hot slow_cold_rc_low fast_hot_low_vdd fast_cold fast_rc_high sf_cold fs_cold
+BLOCK_BENCHES := sampler_block arbiter_block fold_group trim_bank
+CROSSED_JOBS := 2
 
-.PHONY: all typical corners sine linearity timing blocks fold-group bank cal cost unit test signoff clean
+.PHONY: all typical corners crossed crossed-staircase sine linearity timing blocks fold-group bank cal cost unit test signoff clean
 
 all: unit
 
@@ -11,6 +15,17 @@ typical:
 
 corners:
 	for corner in $(CORNERS); do signoff sim $(CONFIG) staircase --corner $$corner || exit 1; done
+
+# outside CI: each block's shortest bench at every crossing of benches/crossed_corners.toml
+# (make -k -j7 crossed), then the whole converter with its sine part at one crossing (CROSSING=name)
+crossed: $(CROSSINGS:%=crossed-%)
+
+crossed-%:
+	signoff sim $(CROSSED) $(BLOCK_BENCHES) -j $(CROSSED_JOBS) --corner $* --out build/crossed/$*
+
+crossed-staircase:
+	test -n "$(CROSSING)"
+	KANFOLD_SINE=1 signoff sim $(CROSSED) staircase --corner $(CROSSING) --samples 0 --out build/crossed/staircase-$(CROSSING)
 
 sine:
 	for corner in $(CORNERS); do \

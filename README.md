@@ -165,6 +165,8 @@ met or not built yet stands in `signoff/pending` with its figure and reason, and
 | `make sine` | the staircase with its sine part at tt, slow and fast (no mismatch), each corner in its own folder under build/sine, and the spectrum plot from the tt run |
 | `make cost` | a converter cycle's CPU seconds and the machine's cycles a wall second with 1, 2, 4, 6 and the machine's slot count of sessions at once (tt, no mismatch), from the files the last `make typical` left; run it on a quiet machine |
 | `make corners`, `make linearity`, `make timing`, `make blocks` | single benches at their corners, while designing |
+| `make -k -j7 crossed` | outside CI: the sampler, arbiter, fold-group and trim-bank benches at each of the seven crossings of process, supply, temperature and passives in benches/crossed_corners.toml, every project row judged there, each crossing in its own folder under build/crossed |
+| `make crossed-staircase CROSSING=name` | outside CI: the whole converter's staircase with its sine part at one crossing (no mismatch) |
 
 `.ci/run` installs the Python packages the project uses (numpy, pytest), checks that ngspice, Icarus
 (iverilog and vvp), Yosys, signoff and make are on the machine, prints `signoff/pending` and runs `make test`.
