@@ -610,3 +610,43 @@ agree within 1.8%.
 The falling-edge gate and its inverter add their delay to the registers' own between clk's falling edge
 and the calibration pins; the converter benches still drive those pins 0.3 ns after the edge, and the
 flow, not built yet, is where that delay will be timed.
+
+The sampler at the crossed corners
+----------------------------------
+
+``make -k -j7 crossed`` ran the sampler, arbiter, fold-group and trim-bank benches at the seven
+crossings of benches/crossed_corners.toml, on the circuits of commit c160369 (outside CI). The
+arbiter, the fold group and the trim bank met every row at every crossing. The sampler missed three
+rows that it meets at tt, slow and fast: sampler_injection at fs_cold (7.07 mV), fast_hot_low_vdd
+(6.95 mV) and slow_hot (3.82 mV) against 3.1 mV; sampler_cal at fs_cold (3.59 mV); and sampler_hd3 at
+sf_cold (-40.2 dBc) and slow_hot (-43.6 dBc) against -45 dBc.
+
+The injection figure is a gain error, not an offset: at fs_cold the held difference was -0.39293 V
+and +0.39293 V for inputs of -0.4 and +0.4 V, and mid-scale held 0. A diagnostic deck (the bench's
+injection transient alone, on the bench's netlist, outside signoff) measured each side 0.525 ns into
+hold at 0.9, 1.1 and 1.3 V. With the dummies' gates held off, each hold node ended 47 to 158 mV above
+its input at mid-scale, and 93 to 107 mV more at 1.3 V than at 0.9 V at every corner: the low-threshold p switch's
+channel charge, which grows with the level, dominates. The half-size dummies take back all but 1.4
+to 7.3 mV of that level dependence (the differential error at +-0.2 V a side: tt -1.6, slow -2.6,
+fast -1.4, fast_hot_low_vdd -7.3, fs_cold -6.8, slow_hot -3.4, sf_cold -2.0 mV), always in the
+direction of too much compensation. The dummy ratio alone does not mend it: with p dummies of 25 and
+24 um instead of 26 um the same deck gave -4.5 to +1.4 and -1.6 to +4.3 mV, a spread of 5.9 mV
+across the seven corners whatever the width, with the two fast-n corners at 1.71 V at one end. A
+gain common to both modes is trimmed out with the offsets, because calibration holds the tap
+difference through the same switches; what the converter keeps of it is the difference between the
+modes, which sampler_modes judges (5.11 mV at fs_cold, 0.73 mV at fast_hot_low_vdd).
+
+The third harmonic at sf_cold follows the sampling gate's conductance. A DC run of one side's gate
+(22 um n, 52 um low-threshold p, wells on the input side) gave 7.5 mS at 0.9 V, 5.4 mS at 1.0 to
+1.05 V and 8.3 mS at 1.3 V at sf_cold, where the slow n has faded and the p is not yet strong; the
+even part of its resistance over +-0.2 V, which a differential sampler turns into third harmonic,
+is 26% under its mid-scale value there against 22% at tt and 10% at slow. None of these misses is
+mended yet: they stand in signoff/pending (crossed_corners) beside the sampler rows that still miss at
+the locked corners.
+
+``make crossed-staircase`` then ran the whole converter with its sine part at slow_hot,
+fast_hot_low_vdd, sf_cold and fs_cold (same circuits, no mismatch). Every static input converted (0
+bad codes, fold margins 20.0 to 50.7 ps), and the sine gave 36.60, 35.81, 32.34 and 36.84 dB. At
+sf_cold the held difference carried -40.50 dBc of third harmonic 20 ps after the edge and the codes
+-39.21 dBc, so there the loss is the sampling gate's in track; at the slow corner the held
+difference is at -47.33 dBc at that instant and the loss comes later.

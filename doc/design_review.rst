@@ -9,7 +9,8 @@ benches and blocks. The bank that fixes C5 was reviewed again from the specifica
 plan (C10 to C14). The second cut was reviewed with a moving input and a second reading of the
 revised plan (R19 to R29). The probes of the hold path that followed found C15 and C16, and the
 linearity bench at the fast corner found C17 in the first fix of C15. A count of the calibration
-logic's power found C18, and a reading of the README as a back-end designer found C19. Each row gives the failing
+logic's power found C18, a reading of the README as a back-end designer found C19, and the
+block benches and the whole converter at the crossed corners found C20 and C21. Each row gives the failing
 case, its severity, what the design does about it and the test or run that covers it. "CI" marks a check that runs in every CI run; the
 others are make targets whose results are recorded in the README.
 
@@ -320,6 +321,31 @@ others are make targets whose results are recorded in the README.
      - major
      - Fixed in the README: "Output coding" and the stepped-input paragraph.
      - tests/test_table.py; sampler_block (hold_feedthrough_pct, printed, CI)
+   * - C20
+     - At the crossings fs_cold, fast_hot_low_vdd and slow_hot the sampler holds a full-scale
+       difference up to 1.8% small (sampler_injection 7.07, 6.95 and 3.82 mV against 3.1 mV), and
+       sampler_cal is 3.59 mV at fs_cold: the half-size dummies take back more than the
+       low-threshold p switch's level-dependent channel charge, by 1.4 to 7.3 mV at +-0.2 V a side
+       across the seven corners of a diagnostic deck.
+     - minor
+     - Not fixed; listed (crossed_corners in the pending list). A gain common to both modes is
+       trimmed out with the offsets, and the whole converter gave 0 bad codes at fs_cold and
+       fast_hot_low_vdd (make crossed-staircase). The dummy width alone cannot mend it: 24, 25
+       and 26 um leave the same 5.9 mV spread across the corners (design notes, "The sampler at
+       the crossed corners").
+     - make crossed (sampler_injection and sampler_cal at every crossing, outside CI)
+   * - C21
+     - At sf_cold the sampling gate's conductance dips to 5.4 mS at 1.0 to 1.05 V (7.5 and 8.3 mS
+       at 0.9 and 1.3 V), sampler_hd3 is -40.2 dBc (-43.6 dBc at slow_hot), and the whole
+       converter's sine near Nyquist gives 32.34 dB with -39.2 dBc of third harmonic, under the
+       33 dB that sine_sndr holds at tt.
+     - major
+     - Not fixed; listed (crossed_corners in the pending list). It is not the slow corner's loss
+       (R19; 31.94 dB there with the held difference at -47.3 dBc 20 ps after the edge): at
+       sf_cold the held difference already carries -40.5 dBc 20 ps after the edge, in track, so
+       the cure is the sampling gate's n device or its drive, judged on the sine at sf_cold.
+     - make crossed (sampler_hd3 at every crossing); make crossed-staircase CROSSING=sf_cold (the
+       sine's SNDR, outside CI)
    * - R19
      - Near Nyquist the converter distorts: a 123 MHz sine gives 30.7 dB of SNDR at tt and 27.6 dB
        at the slow corner, with the held difference at -42 and -36 dBc 20 ps after the edge, worse

@@ -9,9 +9,10 @@ clock-gated hold latches deliver 16 fine and 3 coarse bits. At power-up the cali
 sampler's input to each amplifier's taps in turn and trims the amplifier with a constant-load MIM bank on
 its output nodes. Every analog block is transistors and nothing is drawn yet. The calibration logic is
 SystemVerilog with its own bench; the real-number model, the logic's flow and its co-simulation are not
-built. Static inputs convert at every corner and at both mismatch samples, and a coherent sine near
-Nyquist gives 37.1 dB of SNDR at tt and at the fast corner but 31.9 dB at the slow corner (see "A
-moving input").
+built. Static inputs convert at every corner, at both mismatch samples and at the four crossed
+corners run so far, and a coherent sine near Nyquist gives 37.1 dB of SNDR at tt and at the fast corner
+but 31.9 dB at the slow corner and 32.3 dB at the sf_cold crossing (see "A moving input" and
+"Crossed corners").
 
 ```
  vinp,vinn -50R-> iso gate -> sampling gate -> holdp,holdn -> 32 vtamp -> 64 falling edges -> folding -> 16 fine pairs -> 16 arbiters -> fine[15:0]
@@ -25,7 +26,8 @@ moving input").
 Every figure below is from the schematic (junction areas and estimated wire loads, no layout) and from
 one run, named RUN below: `.ci/run` of commit 21bcf32 on a fresh clone with an empty HOME, on an
 eight-core machine with 24 GB on 2026-12-23. It passed, and `signoff run` ended `SIGNOFF OPEN`. The
-commits after it add these results, and change no circuit, logic or bench. Its analog circuits are those
+commits after it add these results and the crossed corners' make targets, which run outside CI, and
+change no circuit, logic or bench of CI. Its analog circuits are those
 of the `.ci/run` of b1d1582, and every figure that both runs print is the same in both.
 
 | row | limit | figure | corner or sample |
@@ -123,6 +125,69 @@ The change costs decision time and the 400 MS/s stretch row: the common source n
 the amplifiers' nodes cross vdd/2 about 19 ps later at tt and 28 ps later at slow in the sampler
 bench's stand-ins, decision_time went from 1.813 to 1.857 ns, and convert_400 from 0 to 18 bad codes
 (design review C16). sampler_modes and sampler_track still miss (signoff/pending).
+
+## Crossed corners
+
+The locked corners pair slow transistors with the cold end, the low supply and high passives, and
+fast transistors with the hot end, the high supply and low passives. benches/crossed_corners.toml
+adds seven crossings inside the specification's ranges (1.71 to 1.89 V, -40 to 85 C), outside CI:
+
+| crossing | process | supply | temperature | res and cap |
+|---|---|---|---|---|
+| slow_hot | ss | 1.71 V | 85 C | high |
+| slow_cold_rc_low | ss | 1.71 V | -40 C | low |
+| fast_hot_low_vdd | ff | 1.71 V | 85 C | low |
+| fast_cold | ff | 1.89 V | -40 C | low |
+| fast_rc_high | ff | 1.89 V | 85 C | high |
+| sf_cold | sf | 1.71 V | -40 C | high |
+| fs_cold | fs | 1.71 V | -40 C | high |
+
+`make -k -j7 crossed` ran each block's shortest bench there on the circuits and benches of commit
+c160369, which are RUN's (the make targets came after it and change neither), and judged every project
+row of those benches. Misses are in bold; the rows that already miss at the locked corners
+(sampler_track, sampler_modes, ladder_settle) are in signoff/pending with their own figures.
+
+| row | limit | slow_hot | slow_cold_rc_low | fast_hot_low_vdd | fast_cold | fast_rc_high | sf_cold | fs_cold |
+|---|---|---|---|---|---|---|---|---|
+| fold_group_margin | at least 10 ps | 58.45 | 34.13 | 23.57 | 30.02 | 56.35 | 32.48 | 69.02 |
+| trim_step | at most 0.25 LSB | 0.1796 | 0.1524 | 0.1616 | 0.1501 | 0.1885 | 0.1599 | 0.1564 |
+| arbiter_decisions, arbiter_hold, arbiter_reset | at most 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| sampler_track | at most 100 ps | **138.6** | **147.8** | **116.4** | 94.33 | 96.27 | **137.6** | **118.5** |
+| sampler_settle | at most 1.25 mV | 0.1133 | 0.7419 | 0.1893 | 0.1132 | 0.1219 | 0.6888 | 0.2589 |
+| sampler_injection | at most 3.1 mV | **3.819** | 2.551 | **6.954** | 2.419 | 0.9689 | 2.125 | **7.066** |
+| sampler_cal | at most 3.1 mV | 1.54 | 2.259 | 0.2737 | 0.24 | 0.3856 | 1.173 | **3.589** |
+| sampler_hd3 | at most -45 dBc | **-43.61** | -46.34 | -47.18 | -59.84 | -68.51 | **-40.24** | -53.18 |
+| sampler_modes | at most 1.25 mV | **1.481** | **2.679** | 0.7329 | **2.321** | **2.451** | **2.242** | **5.111** |
+| ladder_settle | at most 1.25 mV | **4.07** | **1.852** | **1.608** | **1.312** | **3.581** | **4.471** | **2.95** |
+| ladder_current | at least 0.3 mA | 0.3782 | 0.507 | 0.4923 | 0.5051 | 0.3768 | 0.3875 | 0.3875 |
+
+The arbiter, the fold group and the trim bank meet every row at every crossing. The sampler misses
+three rows there that it meets at tt, slow and fast: sampler_injection at slow_hot, fast_hot_low_vdd
+and fs_cold, sampler_cal at fs_cold and sampler_hd3 at slow_hot and sf_cold. The injection figure is a
+gain of the held difference about 1.8% low at fs_cold, which the half-size dummies leave by
+compensating the low-threshold p switch's level-dependent charge too much; a gain common to both modes
+is trimmed out with the offsets, and what remains is the modes' difference. The third harmonic at
+sf_cold follows the sampling gate's conductance, which dips at 1.0 to 1.05 V where the slow n has
+faded (design notes, "The sampler at the crossed corners"). None of the three is mended; they stand
+in signoff/pending (crossed_corners).
+
+`make crossed-staircase` then ran the whole converter with its sine part at four crossings: fs_cold
+and sf_cold, the worst for the sampler's calibration path and its track mode, and slow_hot and
+fast_hot_low_vdd, where its injection misses most, on the same circuits and benches (no mismatch):
+
+| crossing | bad codes | largest code error | fold_margin | trim_residual | sine SNDR | SFDR | HD3 of the codes | held difference's HD3, 20 ps after the edge | power |
+|---|---|---|---|---|---|---|---|---|---|
+| slow_hot | 0 | 0 | 44.5 ps | **1** (-0.05 to 0.96 steps) | 36.60 dB | 45.29 dB | -45.29 dBc | -43.29 dBc | 7.10 mW |
+| fast_hot_low_vdd | 0 | 0 | 20.0 ps | 0 (0.01 to 0.93 steps) | 35.81 dB | 45.79 dB | -46.81 dBc | -46.75 dBc | 6.59 mW |
+| sf_cold | 0 | 1 | 26.3 ps | **5** (-0.01 to 1.29 steps) | **32.34 dB** | 39.21 dB | -39.21 dBc | -40.50 dBc | 6.99 mW |
+| fs_cold | 0 | 1 | 50.7 ps | **1** (-0.02 to 0.96 steps) | 36.84 dB | 49.97 dB | -50.71 dBc | -55.68 dBc | 7.02 mW |
+
+Static inputs convert at every crossing that was run. trim_residual misses at sf_cold, fs_cold and
+slow_hot as it does at the locked corners (signoff/pending). The sine at sf_cold gives 32.34 dB, under
+the 33 dB that sine_sndr holds at tt, and its held difference already carries -40.5 dBc of third
+harmonic 20 ps after the edge: there the loss is in track, where at the slow corner (31.94 dB) it is
+not (design review C21). The 400 MS/s stretch row runs only at tt and was not run at the crossings.
+Each staircase run cost 321 converter cycles, at 12.6 to 16.0 CPU seconds a cycle.
 
 ## CI time
 
