@@ -624,7 +624,12 @@ sf_cold (-40.2 dBc) and slow_hot (-43.6 dBc) against -45 dBc.
 The injection figure is a gain error, not an offset: at fs_cold the held difference was -0.39293 V
 and +0.39293 V for inputs of -0.4 and +0.4 V, and mid-scale held 0. A diagnostic deck (the bench's
 injection transient alone, on the bench's netlist, outside signoff) measured each side 0.525 ns into
-hold at 0.9, 1.1 and 1.3 V. With the dummies' gates held off, each hold node ended 47 to 158 mV above
+hold at 0.9, 1.1 and 1.3 V. That deck and the DC run below are not committed: they took the
+sampler bench's netlist from the fs_cold run and a corner header written by hand for each corner, and
+with the dummies on they read within 0.02 mV of the bench's own figure at tt and slow and 0.1 mV at
+sf_cold, but 0.28 to 0.48 mV away at fs_cold and at the three 85 C corners (fast 1.44 against the
+bench's 0.96 mV), which was not explained; their figures place the cause and set no row. With the
+dummies' gates held off, each hold node ended 47 to 158 mV above
 its input at mid-scale, and 93 to 107 mV more at 1.3 V than at 0.9 V at every corner: the low-threshold p switch's
 channel charge, which grows with the level, dominates. The half-size dummies take back all but 1.4
 to 7.3 mV of that level dependence (the differential error at +-0.2 V a side: tt -1.6, slow -2.6,
