@@ -666,7 +666,8 @@ a cause and sets no row) put 40 of the 105 ohm by which the path's resistance at
 mean of its values at 0.9 and 1.3 V at sf_cold in the isolation gate; the excess was 44 ohm at tt and
 28 ohm at the slow corner. Each variant was a copy of the repository with only circuits/sampler.spice
 changed, run through ``signoff sim benches/crossed_corners.toml sampler_block --corner NAME``
-(outside CI). The p is low-threshold in every row. The figures are sampler_hd3 (dBc),
+(outside CI), with junction areas and well loads that follow the netlist's own rules for the new
+widths. The p is low-threshold in every row. The figures are sampler_hd3 (dBc),
 sampler_injection and sampler_modes (mV):
 
 =========================================  ================  ================  ================  ================  ================
@@ -675,7 +676,7 @@ isolation gate, each side                  tt                slow              s
 100 um n, 100 um low-threshold p (kept)    -46.7 1.60 1.89   -46.4 2.55 3.15   -40.2 2.13 2.24   -43.6 3.82 1.48   -53.2 7.07 5.11
 100 um low-threshold n, 100 um p           -51.0 1.25 1.07   -42.0 2.26 1.32   -42.6 1.61 0.65   -45.2 3.57 1.33   -47.1 6.70 3.02
 300 um low-threshold n, 300 um p           -52.2 2.00 3.90   -46.0 3.49 5.42   -44.5 1.88 2.92   -48.0 5.08 3.94   not run
-30 um n, 200 um p                          -51.8 3.95 7.99   -57.6 3.63 5.61   -47.7 3.45 5.98   -51.5 5.73 6.69   not run
+30 um n, 200 um p                          -51.9 4.02 8.17   -57.8 3.65 5.59   -47.9 3.47 6.08   -52.0 5.78 7.01   not run
 100 um low-threshold n, 200 um p           -50.9 2.58 4.68   -47.4 3.29 4.05   -43.8 2.46 3.27   -47.7 5.11 4.19   -53.7 8.63 6.57
 =========================================  ================  ================  ================  ================  ================
 
@@ -685,17 +686,19 @@ and gave the same figures. At sf_cold the third harmonic moved as the DC sweep s
 variant paid for it elsewhere. A low-threshold n fills the dip at sf_cold but conducts so much more
 at the low end at the slow corner that the even part of the resistance grows there, and the slow
 corner's sampler_hd3, met before, missed at -42.0 dBc. Moving the gate's conductance to the p (30 or
-40 um n with 200 or 180 um p) met sampler_hd3 at sf_cold (-47.7 and -46.6 dBc) and at the slow
-corner, but sampler_injection missed at sf_cold (3.45 and 3.26 mV) and at the slow corner (3.63 and
-3.48 mV), where it was met before, and sampler_modes rose to 5.4 to 8.0 mV. The held difference's
-gain fell further (at tt the error at full scale was -3.94 and +3.95 mV for +-0.4 V, against -1.60
-and +1.58 mV with the kept gate), so the share of the sampling gate's charge that reaches the hold
+40 um n with 200 or 180 um p) met sampler_hd3 at sf_cold (-47.9 and -46.8 dBc) and at the slow
+corner, but sampler_injection missed at sf_cold (3.47 and 3.29 mV) and at the slow corner (3.65 and
+3.50 mV), sampler_settle missed at the slow corner (1.43 and 1.42 mV), both met there before, and
+sampler_modes rose to 5.4 to 8.2 mV. The held difference's gain fell further (at tt the error at
+full scale was -4.02 and +3.98 mV for +-0.4 V, against -1.60 and +1.58 mV with the kept gate), so the share of the sampling gate's charge that reaches the hold
 node depends on the network behind calp. The three times wider gate, which stayed at -44.5 dBc at
 sf_cold, also took sampler_cal at the slow corner to 3.60 mV (2.73 mV before) and the track time
 constant at tt from 114 to 132 ps, through the larger pin and calp capacitance, and with it 64 and
 78 um sampling p devices (dummies at half) gave -45.8 and -46.8 dBc at sf_cold with 4.85 and 8.46 mV
-of injection. None of these was kept, because each breaks a row that the converter meets at a
-locked corner. The low-threshold n alone met sampler_modes at tt (1.07 mV) for the first time: the
+of injection. The phi driver was left at its size for 52 um in those two runs, so their injection
+figures also hold a later turn-off of the p, and they were run at sf_cold only. None of these was kept, because each breaks a row that the converter meets at a
+locked corner. The low-threshold n alone met sampler_modes at tt (1.07 mV), where the kept gate
+gives 1.89 mV. The
 modes row and the injection gain both follow the impedance that the sampling gate sees on its calp
 side, and the next attempt has to make the charge split independent of it (for instance an n gate
 driven from a boosted clock, so that the low-threshold p can shrink) before the isolation gate can

@@ -345,8 +345,9 @@ others are make targets whose results are recorded in the README.
        sf_cold the held difference already carries -40.5 dBc 20 ps after the edge, in track, so
        the cure is the sampling gate's n device or its drive, judged on the sine at sf_cold.
        A first attempt on the isolation gate's threshold and size met sampler_hd3 at sf_cold
-       (down to -47.7 dBc) only with sampler_injection missing there and at the slow corner, and
-       a low-threshold n alone missed sampler_hd3 at the slow corner, so none was kept (design notes, "The isolation gate at the crossed corners").
+       (down to -47.9 dBc) only with sampler_injection missing there and at the slow corner, and
+       a low-threshold n alone missed sampler_hd3 at the slow corner, so none was kept (design
+       notes, "The isolation gate at the crossed corners").
      - make crossed (sampler_hd3 at every crossing); make crossed-staircase CROSSING=sf_cold (the
        sine's SNDR, outside CI)
    * - R19

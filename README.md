@@ -170,9 +170,9 @@ is trimmed out with the offsets, and what remains is the modes' difference. The 
 sf_cold follows the sampling gate's conductance, which dips at 1.0 to 1.05 V where the slow n has
 faded (design notes, "The sampler at the crossed corners"). None of the three is mended; they stand
 in signoff/pending (crossed_corners). A first attempt changed the isolation gate's threshold and
-size: the variants that met sampler_hd3 at sf_cold missed sampler_injection there and at the slow
-corner, and a low-threshold n alone missed sampler_hd3 at the slow corner, so none was kept (design notes, "The isolation gate at the crossed
-corners").
+size. The variants that met sampler_hd3 at sf_cold missed sampler_injection there and at the slow
+corner, and a low-threshold n alone missed sampler_hd3 at the slow corner, so none was kept
+(design notes, "The isolation gate at the crossed corners").
 
 `make crossed-staircase` then ran the whole converter with its sine part at four crossings: fs_cold
 and sf_cold, the worst for the sampler's calibration path and its track mode, and slow_hot and
